@@ -1,0 +1,8 @@
+* ============================================================================
+* vco_core.spice   ring core with its band bank
+* ============================================================================
+
+.subckt vco_core VDD VSS EN VCTRL VBN VBC BAND0 BAND1 BAND2 TAP
+XRING VDD VSS EN VCTRL TAIL TAP ring_core
+XBANK VSS EN TAIL VBN VBC BAND0 BAND1 BAND2 band_bank
+.ends vco_core
