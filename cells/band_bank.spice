@@ -38,6 +38,8 @@ XDUMMY_RIGHT VSS VSS  VSS VSS VSS   band_unit
 XUNIT1       VSS TAIL VBN VBC EN    band_unit
 XUNIT2       VSS TAIL VBN VBC EN    band_unit
 XUNIT3       VSS TAIL VBN VBC EN    band_unit
+XUNIT11      VSS TAIL VBN VBC EN    band_unit
+XUNIT12      VSS TAIL VBN VBC EN    band_unit
 
 * band legs of 1, 2 and 4 units
 XUNIT4       VSS TAIL VBN VBC BAND0 band_unit

@@ -10,15 +10,15 @@
 .subckt ring_stage IN OUT DRAIN VDD VSS TAIL VCN VCP
 
 * inverter
-XP  DRAIN IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ rise matched to tail-limited fall
-XN  DRAIN IN  TAIL VSS sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 nf=1  $ fall set by TAIL, not by width
+XP  DRAIN IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 nf=1  $ rise matched to tail-limited fall
+XN  DRAIN IN  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1  $ fall set by TAIL, not by width
 
 * transmission gate
-XTN DRAIN VCN OUT  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1  $ small, its channel loads OUT
-XTP DRAIN VCP OUT  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  nf=1  $ twice XTN for hole mobility
+XTN DRAIN VCN OUT  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ small, its channel loads OUT
+XTP DRAIN VCP OUT  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1  $ twice XTN for hole mobility
 
 * off-state bound
-XR  DRAIN OUT sky130_fd_pr__res_generic_po w=0.35 l=6                                                 $ 0.7 kohm
+XR  DRAIN OUT sky130_fd_pr__res_generic_po w=0.35 l=4                                                 $ 0.5 kohm
 
 * wire-load estimates
 CWD DRAIN VSS 2f
