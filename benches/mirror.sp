@@ -56,7 +56,11 @@ save @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
 save @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id]
 save @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
 save @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id]
+save @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id]
+save @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id]
 save @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
+save @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
+save @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * Enable and disable transient
@@ -72,6 +76,8 @@ let unit7 = @m.xbank.xunit7.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit7.x
 let unit8 = @m.xbank.xunit8.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
 let unit9 = @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
 let unit10 = @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
+let unit11 = @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
+let unit12 = @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
 
 * sentinels, since a failed measure keeps its old value
 foreach name t_enable t_disable kick_fall kick_rise vbn_v vbc_v ibias_a supply_a ibias_pin_v pd_supply_a pd_tail_a pd_ibias_a vbn_last vbc_last
@@ -122,7 +128,9 @@ let unit7_ratio = unit7[settled] / (2*ibias_a)
 let unit8_ratio = unit8[settled] / (2*ibias_a)
 let unit9_ratio = unit9[settled] / (2*ibias_a)
 let unit10_ratio = unit10[settled] / (2*ibias_a)
-compose ratios values unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio
+let unit11_ratio = unit11[settled] / (2*ibias_a)
+let unit12_ratio = unit12[settled] / (2*ibias_a)
+compose ratios values unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio unit11_ratio unit12_ratio
 let unit_ratio_min = vecmin(ratios)
 let unit_ratio_max = vecmax(ratios)
 let ibias_ua       = ibias_a * 1e6
@@ -135,7 +143,7 @@ let powerdown_bank_na = abs(pd_tail_a) * 1e9
 let powerdown_na   = powerdown_bias_na + powerdown_bank_na
 let ibias_pd_na    = abs(pd_ibias_a) * 1e9
 if failed = 0
-  print unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio
+  print unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio unit11_ratio unit12_ratio
   print unit_ratio_min unit_ratio_max
   print vbn_v vbc_v ibias_ua bias_ua
   print kick_end_ns vbn_settle_ns vbc_settle_ns
@@ -157,8 +165,10 @@ let unit7 = @m.xbank.xunit7.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit7.x
 let unit8 = @m.xbank.xunit8.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
 let unit9 = @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
 let unit10 = @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
-compose low  values unit1[0]/(2*i(vibias)[0]) unit2[0]/(2*i(vibias)[0]) unit3[0]/(2*i(vibias)[0]) unit4[0]/(2*i(vibias)[0]) unit5[0]/(2*i(vibias)[0]) unit6[0]/(2*i(vibias)[0]) unit7[0]/(2*i(vibias)[0]) unit8[0]/(2*i(vibias)[0]) unit9[0]/(2*i(vibias)[0]) unit10[0]/(2*i(vibias)[0])
-compose high values unit1[15]/(2*i(vibias)[15]) unit2[15]/(2*i(vibias)[15]) unit3[15]/(2*i(vibias)[15]) unit4[15]/(2*i(vibias)[15]) unit5[15]/(2*i(vibias)[15]) unit6[15]/(2*i(vibias)[15]) unit7[15]/(2*i(vibias)[15]) unit8[15]/(2*i(vibias)[15]) unit9[15]/(2*i(vibias)[15]) unit10[15]/(2*i(vibias)[15])
+let unit11 = @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
+let unit12 = @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
+compose low  values unit1[0]/(2*i(vibias)[0]) unit2[0]/(2*i(vibias)[0]) unit3[0]/(2*i(vibias)[0]) unit4[0]/(2*i(vibias)[0]) unit5[0]/(2*i(vibias)[0]) unit6[0]/(2*i(vibias)[0]) unit7[0]/(2*i(vibias)[0]) unit8[0]/(2*i(vibias)[0]) unit9[0]/(2*i(vibias)[0]) unit10[0]/(2*i(vibias)[0]) unit11[0]/(2*i(vibias)[0]) unit12[0]/(2*i(vibias)[0])
+compose high values unit1[15]/(2*i(vibias)[15]) unit2[15]/(2*i(vibias)[15]) unit3[15]/(2*i(vibias)[15]) unit4[15]/(2*i(vibias)[15]) unit5[15]/(2*i(vibias)[15]) unit6[15]/(2*i(vibias)[15]) unit7[15]/(2*i(vibias)[15]) unit8[15]/(2*i(vibias)[15]) unit9[15]/(2*i(vibias)[15]) unit10[15]/(2*i(vibias)[15]) unit11[15]/(2*i(vibias)[15]) unit12[15]/(2*i(vibias)[15])
 let tail_low_ratio_min  = vecmin(low)
 let tail_low_ratio_max  = vecmax(low)
 let tail_high_ratio_min = vecmin(high)
@@ -173,3 +183,4 @@ else
 end
 .endc
 .end
+

@@ -1,0 +1,177 @@
+* RebandRing supply power at 2.45 GHz
+* ============================================================================
+* power.sp   supply power at 2.45 GHz, typical
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/cells/vco_core.spice
+.include $ROOT/cells/rebandring.spice
+
+* ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+.param vdd      = 1.8
+.param t_enable = 2n
+.param t_stop   = 122n
+.param periods  = 100
+.param vctrl    = 0.9
+.param code     = 0
+.param band0_level = {vdd*(code-2*floor(code/2))}
+.param band1_level = {vdd*(floor(code/2)-2*floor(code/4))}
+.param band2_level = {vdd*floor(code/4)}
+
+* ----------------------------------------------------------------------------
+* Bench sources
+* ----------------------------------------------------------------------------
+VVDD    vdd          0 {vdd}
+VBIAS   bias_supply  0 {vdd}
+IREF    bias_ref     0 20u
+XBREF   bias_ref bias_ref bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XBOUT   ibias    bias_ref bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+
+VEN     en_source    0 pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
+REN     en_source    en 1k
+VBAND0  band0_source 0 {band0_level}
+VBAND1  band1_source 0 {band1_level}
+VBAND2  band2_source 0 {band2_level}
+RBAND0  band0_source band0 1k
+RBAND1  band1_source band1 1k
+RBAND2  band2_source band2 1k
+VCTRL   vctrl_source 0 {vctrl}
+RCTRL   vctrl_source vctrl 10k
+
+* divider input, 20 fF of gate on its own supply
+VLOAD   load_supply  0 {vdd}
+XLOADP  load out load_supply load_supply sky130_fd_pr__pfet_01v8 w=3.0 l=0.5 ad=0.87  as=0.87  pd=6.58 ps=6.58 nf=1
+XLOADN  load out 0           0           sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+XDUT    vdd 0 en band0 band1 band2 vctrl ibias out rebandring
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out vdd vvdd#branch
+
+* band search at 0.9 V, bisection on the code
+* Search state lives in the const plot, because every tran opens a new one.
+setplot const
+let f_target = 2.45e9
+let low = 0
+let high = 7
+let f_low = -1
+let f_high = -1
+let step = 0
+while step < 5
+  if high - low > 1
+    let code_now = floor((low + high) / 2)
+  else
+    if f_low < 0
+      let code_now = low
+    else
+      if f_high < 0
+        let code_now = high
+      else
+        break
+      end
+    end
+  end
+  alterparam code = $&code_now
+  reset
+  tran 10p 80n
+  let half = vdd[0] / 2
+  let period = -1
+  meas tran period TRIG v(out) VAL=$&half TD=40n RISE=1 TARG v(out) VAL=$&half TD=40n RISE=31
+  let probe = 0
+  if period > 0
+    let probe = 30 / period
+  end
+  set probe_frequency = $&probe
+  setplot const
+  let f_now = $probe_frequency
+  echo probe code $&code_now f $&f_now
+  if code_now = low
+    let f_low = f_now
+  end
+  if code_now = high
+    let f_high = f_now
+  end
+  if high - low > 1
+    if f_now >= f_target
+      let high = code_now
+      let f_high = f_now
+    else
+      let low = code_now
+      let f_low = f_now
+    end
+  end
+  let step = step + 1
+end
+let best = low
+if abs(f_high - f_target) < abs(f_low - f_target)
+  let best = high
+end
+set best_code = $&best
+
+* VCTRL search in that band, secant to 0.5%
+alterparam code = $best_code
+setplot const
+let v_now = 0.9
+let f_now = f_low
+if best = high
+  let f_now = f_high
+end
+let v_last = 1.2
+let f_last = -1
+let step = 0
+while step < 6
+  if abs(f_now - f_target) < 0.005 * f_target
+    break
+  end
+  if f_last < 0
+    let v_next = v_last
+  else
+    let v_next = v_now + (f_target - f_now) * (v_now - v_last) / (f_now - f_last)
+    if v_next > 1.6
+      let v_next = 1.6
+    end
+    if v_next < 0.2
+      let v_next = 0.2
+    end
+  end
+  alterparam vctrl = $&v_next
+  reset
+  tran 10p 80n
+  let half = vdd[0] / 2
+  let period = -1
+  meas tran period TRIG v(out) VAL=$&half TD=40n RISE=1 TARG v(out) VAL=$&half TD=40n RISE=31
+  let probe = 0
+  if period > 0
+    let probe = 30 / period
+  end
+  set probe_frequency = $&probe
+  setplot const
+  let v_last = v_now
+  let f_last = f_now
+  let v_now = v_next
+  let f_now = $probe_frequency
+  echo probe vctrl $&v_now f $&f_now
+  if abs(v_now - v_last) < 1e-3
+    break
+  end
+  let step = step + 1
+end
+set vctrl_found = $&v_now
+
+* power record, 100 periods at the end
+alterparam vctrl = $vctrl_found
+reset
+tran 10p 122n
+let ivdd = -vvdd#branch
+wrdata power.txt out vdd ivdd
+echo vctrl_found = $vctrl_found
+echo band_searched = $best_code
+.endc
+.end
