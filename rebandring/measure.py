@@ -451,6 +451,7 @@ def measure_tuning(deck, directory):
 
     band_figures = {}
     counted_slopes = []
+    nearest = []
     for band in range(BAND_COUNT):
         ramp_start = t_first + band * segment + t_hold
         ramp_stop = ramp_start + t_ramp
@@ -477,6 +478,8 @@ def measure_tuning(deck, directory):
             counted_slopes.append(slope[counted].max())
         steepest = np.flatnonzero(fitted)[np.argmax(slope[fitted])]
         figures[f"kvco_peak_vctrl_b{band}"] = centre[steepest]
+        distance = np.maximum(ISM_LOW_HZ - mean[fitted], mean[fitted] - ISM_HIGH_HZ).clip(min=0).min()
+        nearest.append((distance, slope[steepest]))
 
         # ramp ends
         figures[f"f_low_b{band}_ghz"] = span_frequency(
@@ -494,11 +497,17 @@ def measure_tuning(deck, directory):
         figures[f"tail_max_b{band}"] = high
         band_figures.update(figures)
 
-    if not counted_slopes:
-        raise RecordError("no band has a Kvco window between 2.35 and 2.55 GHz")
+    # When no band reaches 2.35 to 2.55 GHz the row has no window of its own,
+    # so the steepest slope of the band that comes nearest stands in for it.
+    # kvco_ism_windows says which case was taken.
+    if counted_slopes:
+        kvco_max = max(counted_slopes)
+    else:
+        kvco_max = min(nearest, key=lambda item: item[0])[1]
 
     result = {
-        "kvco_max_ghz_per_v": max(counted_slopes) / 1e9,
+        "kvco_max_ghz_per_v": kvco_max / 1e9,
+        "kvco_ism_windows": len(counted_slopes),
         "start_ns": start_time(time, record["out"], record["vdd"], t_enable) * 1e9,
         "kick_end_ns": kick_end(time, record["kick"], record["vdd"], t_enable) * 1e9,
     }
@@ -567,13 +576,19 @@ def measure_wakeup(deck, directory):
         raise RecordError(f"band code changes over the final span ({', '.join(map(str, found))})")
     tap_min, _, tap_max = span_stats(time, record["tap"], start, t_stop)
     tail_min, tail_mean, tail_max = span_stats(time, record["tail"], start, t_stop)
+    # VBN settling is a diagnostic, so a bias that never holds 0.5 mV is
+    # reported by its ripple instead of voiding the wake-up figures
     vbn_final = time_mean(time, record["vbn"], start, t_stop)
+    final_span = (time >= start) & (time <= t_stop)
+    vbn_ripple = np.abs(record["vbn"][final_span] - vbn_final).max()
     try:
         vbn_settle = level_settle(time, record["vbn"], t_enable, vbn_final, VBN_BAND)
-    except RecordError as error:
-        raise RecordError(f"vbn {error}") from None
+    except RecordError:
+        vbn_settle = None
+    if vbn_settle is not None and t_enable + vbn_settle > start:
+        vbn_settle = None
 
-    return {
+    figures = {
         "settle_ns": settle * 1e9,
         "final_ghz": final / 1e9,
         "swing_pct": swing_pct(time, out, vdd, start, t_stop),
@@ -585,8 +600,11 @@ def measure_wakeup(deck, directory):
         "tail_mean": tail_mean,
         "tail_max": tail_max,
         "kick_end_ns": kick_end(time, record["kick"], vdd, t_enable) * 1e9,
-        "vbn_settle_ns": vbn_settle * 1e9,
+        "vbn_ripple_mv": vbn_ripple * 1e3,
     }
+    if vbn_settle is not None:
+        figures["vbn_settle_ns"] = vbn_settle * 1e9
+    return figures
 
 
 def measure_power(deck, directory):

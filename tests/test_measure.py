@@ -154,6 +154,17 @@ def test_tuning_picks_steepest_band(tmp_path, variant):
     assert figures[f"kvco_b{band}_ghz_per_v"] == pytest.approx(steepest, rel=0.02)
 
 
+def test_tuning_with_no_band_in_ism_takes_nearest(tmp_path):
+    figures = tuning_figures(tmp_path, "above_ism")
+    laws = synth.band_laws("above_ism")
+    centres = np.round(0.2 + 0.01 * np.arange(141), 6)
+    nearest = synth.law_slope(laws[0], centres).max() / GHZ
+
+    assert all(synth.expected_kvco(law) is None for law in laws)
+    assert figures["kvco_ism_windows"] == 0
+    assert figures["kvco_max_ghz_per_v"] == pytest.approx(nearest, rel=0.02)
+
+
 def test_tuning_without_band_7_raises(tmp_path):
     deck = synth.write_tuning(tmp_path, missing_band=7)
     with pytest.raises(RecordError, match="band 7"):
@@ -272,6 +283,15 @@ def test_wakeup_figures(tmp_path):
     assert figures["kick_end_ns"] == pytest.approx(case["kick_ns"] + 0.1, abs=0.01)
     vbn_settle = case["vbn_tau_ns"] * np.log(case["vbn_final"] / 0.5e-3)
     assert figures["vbn_settle_ns"] == pytest.approx(vbn_settle, abs=0.05)
+
+
+def test_wakeup_bias_ripple_is_reported(tmp_path):
+    ripple = 2e-3
+    figures = measure.measure("wakeup", synth.write_wakeup(tmp_path, vbn_ripple=ripple), tmp_path)
+
+    assert "vbn_settle_ns" not in figures
+    assert figures["vbn_ripple_mv"] == pytest.approx(ripple * 1e3, rel=0.05)
+    assert close(figures["final_ghz"], synth.CASES["wakeup"]["final_ghz"], 1e-3)
 
 
 def test_wakeup_cut_at_45_percent_raises(tmp_path):
@@ -435,7 +455,7 @@ def test_command_line_wakeup(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["settle_ns", "final_ghz", "swing_pct", "duty_pct", "band", "tap_min", "tap_max",
-                             "tail_min", "tail_mean", "tail_max", "kick_end_ns", "vbn_settle_ns"]
+                             "tail_min", "tail_mean", "tail_max", "kick_end_ns", "vbn_ripple_mv", "vbn_settle_ns"]
     assert close(float(figures["final_ghz"]), synth.CASES["wakeup"]["final_ghz"], 1e-3)
     assert figures["band"] == str(synth.CASES["wakeup"]["band"])
 

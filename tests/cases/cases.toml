@@ -38,6 +38,7 @@ band          = 3
 kick_ns       = 8
 vbn_final     = 0.72
 vbn_tau_ns    = 5
+vbn_ripple_mhz = 50
 tap_low       = 0.55
 tap_high      = 1.75
 tail_mean     = 0.42
@@ -84,6 +85,10 @@ law  = [2.045, 0.25, 0.30, 1.3]
 [tuning.steep_late]
 band = 6
 law  = [2.105, 0.25, 0.25, 1.1]
+
+# Every band above 2.55 GHz, so band 0 comes nearest.
+[tuning.above_ism]
+shift_ghz = 1.1
 
 # ----------------------------------------------------------------------------
 # Band edges

@@ -124,7 +124,7 @@ def wakeup_phase(time):
 
 
 @functools.lru_cache(maxsize=None)
-def wakeup_columns():
+def wakeup_columns(vbn_ripple=0.0):
     case = CASES["wakeup"]
     enable = case["t_enable_ns"] * NS
     stop = case["t_stop_ns"] * NS
@@ -137,6 +137,7 @@ def wakeup_columns():
     symmetric = np.where(running, 2.0 * trapezoid(cycles, 0.5, case["edge"]) - 1.0, 0.0)
 
     vbn = case["vbn_final"] * (1.0 - np.exp(-np.maximum(time - enable, 0.0) / (case["vbn_tau_ns"] * NS)))
+    vbn = vbn + vbn_ripple * np.sin(2 * np.pi * case["vbn_ripple_mhz"] * 1e6 * time) * (time > enable)
     kick_end = enable + case["kick_ns"] * NS
     return {
         "time": time,
@@ -157,7 +158,7 @@ def wakeup_params():
     return {"t_enable": spice_time(case["t_enable_ns"] * NS), "t_stop": spice_time(case["t_stop_ns"] * NS)}
 
 
-def write_wakeup(directory, cut_share=None, text=None, params=None):
+def write_wakeup(directory, cut_share=None, text=None, params=None, vbn_ripple=0.0):
     """Wake-up deck and record, cut at a share of the record after enable when asked."""
     case = CASES["wakeup"]
     stop = None
@@ -165,7 +166,7 @@ def write_wakeup(directory, cut_share=None, text=None, params=None):
         span = (case["t_stop_ns"] - case["t_enable_ns"]) * NS
         stop = case["t_enable_ns"] * NS + cut_share * span
     if text is None:
-        text = record_text(wakeup_columns(), stop)
+        text = record_text(wakeup_columns(vbn_ripple), stop)
     return write_bench(directory, "wakeup", params or wakeup_params(), {"wakeup": text})
 
 
@@ -191,6 +192,8 @@ def expected_settle_ns():
 def band_laws(variant=None):
     case = CASES["tuning"]
     laws = [list(row) for row in case["bands"]]
+    if variant and "shift_ghz" in case[variant]:
+        return [[a + case[variant]["shift_ghz"], b, d, v0] for a, b, d, v0 in laws]
     if variant:
         laws[case[variant]["band"]] = list(case[variant]["law"])
     return laws

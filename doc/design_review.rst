@@ -1,0 +1,50 @@
+===========================
+RebandRing design review
+===========================
+
+The plan was reviewed against the specification before any design work.
+Each finding was shown with a failing case, and the plan was fixed. The
+table below gives, for each finding, the case, its severity, the fix as
+built in the first cut, and the test or run that covers it with its result.
+A result marked pending is covered by a later milestone or is still open in
+signoff/pending.
+
+1. Findings
+===========
+
+.. table:: Review findings and their status.
+
+   =====  ===========================================================  ========  ===========================================================  ====================================================================
+   ID     Failing case                                                 Severity  Fix as built                                                 Covered by, result
+   =====  ===========================================================  ========  ===========================================================  ====================================================================
+   DR-1   Kvco 1.3 to 2.7 GHz/V where bands cross 2.35 GHz             blocking  Swing-referenced drivers, degenerated VCTRL input, no        tuning bench, ``kvco`` row: open, the slope is negative at
+                                                                                 standing branch (section 1.3 of the design notes)            typical (see the design notes, section 1.1); conductance sweep in
+                                                                                                                                              ``make tables``
+   DR-2   Span short and off-centre                                    major     B = 5 from the measured law, unit 40 uA                      edges bench, coverage rows: open, bands do not overlap
+   DR-3   Park state conducts through a poly link                      blocking  TAIL pulled to VDD, TAP held, every node drifts high, TAP    powerdown bench at fast_hot: see the README results table;
+                                                                                 hold released by the TAIL level, every static path gated    start_up at every corner
+   DR-4   Buffer cannot switch on TAP at fast_hot                      blocking  MIM-coupled self-biased first inverter, same network as      wakeup bench duty and swing at every corner, TAP and TAIL printed
+                                                                                 dummies on stages 1 and 2
+   DR-5   Gate halves do not track                                     major     VCP from a PMOS replica at VDD, VCN from an NMOS replica    conductance sweep at TAIL and at VDD in ``make tables``; tuning
+                                                                                 on TAIL, both from one control current                       at slow_cold: open with ``kvco``
+   DR-6   TAIL collapses at slow_cold in the top bands                 major     Unit sized from the ring-with-tail table; TAIL per band      tuning bench prints TAIL per band: TAIL is below 0.25 V in the top
+                                                                                 printed                                                      bands even at typical (design notes, section 1.2), open
+   DR-7   TAIL ripple takes the legs out of saturation                 major     1 pF MIM on TAIL                                             tuning and wakeup print TAIL minimum and maximum; ripple under
+                                                                                                                                              10 mV at typical in the wakeup run
+   DR-8   Reference diode lacks the unit switch drop                   major     Reference is one unit half with its own switch copy          mirror bench with ``--schematic`` at each corner: every unit
+                                                                                                                                              within 0.2% of twice IBIAS
+   DR-9   measure.py accepts a truncated record                        major     Intended stop, bands and steps checked; final frequency      pytest cases (settle at full length passes, cut at 45% raises,
+                                                                                 from the last 20%                                            tuning without band 7 raises): pass
+   DR-10  CI time half the real figure                                 major     Edges bench carries the mismatch; tuning uses one ramp      README records each bench's CPU time and the CI wall time
+                                                                                 per band
+   DR-11  Start-up budget summed to the limit                          minor     Level-terminated kick; ring does not wait for the bias       tuning prints the kick's end time and ``start_ns``
+   DR-12  Bias settling stated in the wrong unit                       minor     VBN and VBC budgeted to 0.5 mV                               wakeup prints ``vbn_settle_ns``; mirror bench gives 16 to 19 ns
+   =====  ===========================================================  ========  ===========================================================  ====================================================================
+
+2. Architecture change not yet reviewed
+=======================================
+
+Section 1.1 of the design notes shows that the tuning law of the plan does
+not hold with a decoupled tail fed by saturated legs. The ring will need a
+changed architecture, and that change must be reviewed the same way before
+it is built. Until then the tuning rows stay open.
