@@ -18,7 +18,7 @@ XTN DRAIN VCN OUT  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XTP DRAIN VCP OUT  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1  $ twice XTN for hole mobility
 
 * off-state bound
-XR  DRAIN OUT sky130_fd_pr__res_generic_po w=0.35 l=4                                                 $ 0.5 kohm
+XR  DRAIN OUT sky130_fd_pr__res_generic_po w=0.35 l=4                                                 $ 0.66 kohm
 
 * wire-load estimates
 CWD DRAIN VSS 2f

@@ -165,3 +165,34 @@ shell variables.
 
 A 5 ps step bounded the maximum step, so every run kept 200 points per
 period. Fix: 10 ps (50 ps in the power-down bench, which idles).
+
+5. Mirror testbench record
+==========================
+
+The mirror testbench holds TAIL at 0.4 V with every band on and prints each
+unit's drain current over twice IBIAS (DR-8). It was run once at each corner
+with ``signoff sim signoff/rebandring.toml mirror --corner CORNER
+--schematic`` on commit 824ff3e, with the five-unit base leg. The table below
+gives the results.
+
+.. table:: Mirror testbench, schematic, no mismatch.
+
+   ==============================  =========  ==========  =========
+   Figure                          typical    slow_cold   fast_hot
+   ==============================  =========  ==========  =========
+   unit current over 2 IBIAS,      0.9986     0.9984      0.9985
+   all twelve units
+   VBN (V)                         0.722      0.770       0.681
+   VBC (V)                         0.956      0.961       0.946
+   bias mirror current (uA)        43.6       40.6        46.0
+   kick end (ns)                   4.0        7.0         2.8
+   VBN within 0.5 mV (ns)          19.3       18.1        21.7
+   VBC within 0.5 mV (ns)          25.1       26.2        28.4
+   power-down, both blocks (nA)    55.7       20.5        95.1
+   ==============================  =========  ==========  =========
+
+Every unit is within 0.2% of twice IBIAS, inside the 2% that DR-8 asks for.
+The units read alike because the testbench runs without mismatch. In the
+running macro VBN picks up ripple from TAIL through the legs, so the
+wake-up testbench reports ``vbn_ripple_mv`` and gives ``vbn_settle_ns`` only
+when VBN holds 0.5 mV over the final fifth of its record.

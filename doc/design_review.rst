@@ -38,7 +38,7 @@ signoff/pending.
    DR-10  CI time half the real figure                                 major     Edges bench carries the mismatch; tuning uses one ramp      README records each bench's CPU time and the CI wall time
                                                                                  per band
    DR-11  Start-up budget summed to the limit                          minor     Level-terminated kick; ring does not wait for the bias       tuning prints the kick's end time and ``start_ns``
-   DR-12  Bias settling stated in the wrong unit                       minor     VBN and VBC budgeted to 0.5 mV                               wakeup prints ``vbn_settle_ns``; mirror bench gives 16 to 19 ns
+   DR-12  Bias settling stated in the wrong unit                       minor     VBN and VBC budgeted to 0.5 mV                               wakeup prints ``vbn_ripple_mv``; mirror bench gives 18 to 22 ns
    =====  ===========================================================  ========  ===========================================================  ====================================================================
 
 2. Architecture change not yet reviewed
