@@ -13,7 +13,7 @@ Block benches outside the project (development decks) are named as such.
 1.1 VCTRL barely moves the frequency at a fixed tail current
 ------------------------------------------------------------
 
-The reviewed plan sized the window from f = G_M/(2N·C_G·(1 + G_M·R_V)),
+The reviewed architecture sized the window from f = G_M/(2N·C_G·(1 + G_M·R_V)),
 which holds for a ring on a fixed supply. With a decoupled TAIL fed by
 saturated legs, the mean ring current is fixed by the band, and in steady
 state f·Q = I_TAIL, where Q is the charge the ring moves per period. The
@@ -53,7 +53,7 @@ gate, and with TAIL at 0.3 V both devices see only 1.5 V of swing. Fix: the
 interstage resistance was cut to 0.66 kohm, the gate to 0.42/0.84 um, the
 inverter to 5.0/3.0 um, and the base leg raised from three to five units
 (200 to 480 uA). Band 6 then gives 2.43 GHz at 0.9 V with TAIL at 0.17 V,
-below the 0.25 V that the plan budgets for the legs (DR-6).
+below the 0.25 V that the architecture budgets for the legs (DR-6).
 
 1.3 Gate drivers held the gates fully on
 ----------------------------------------
@@ -114,6 +114,17 @@ headroom and reverted, because settling grew to 40 ns.
 At TAIL = 0.25 V the legs are 1.9% low at fast_hot (0.5% at slow_cold). The
 source runs at gm/ID of 14 to 16. This stands, and is now dominated by the
 lower TAIL of section 1.2.
+
+2.6 VBN ripple above 0.5 mV in the running macro
+-------------------------------------------------
+
+In the wake-up testbench of the CI run of commit 11beb99, VBN ripples by
+0.57 mV at typical, 1.40 mV at slow_cold and 0.06 mV at fast_hot over the
+last fifth of the record, so it never holds the 0.5 mV of DR-12 at the first
+two corners. Cause: TAIL ripple couples into VBN through the legs, and at
+slow_cold the legs sit in triode with TAIL at 0.06 V. It is not fixed yet.
+The wake-up row is still met (30.6 ns at slow_cold), and the testbench
+reports the ripple instead of a settling time.
 
 3. Output buffer
 ================

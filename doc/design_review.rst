@@ -2,8 +2,8 @@
 RebandRing design review
 ===========================
 
-The plan was reviewed against the specification before any design work.
-Each finding was shown with a failing case, and the plan was fixed. The
+The architecture was reviewed against the specification before any design work.
+Each finding was shown with a failing case, and the architecture was fixed. The
 table below gives, for each finding, the case, its severity, the fix as
 built in the first cut, and the test or run that covers it with its result.
 A result marked pending is covered by a later milestone or is still open in
@@ -38,13 +38,13 @@ signoff/pending.
    DR-10  CI time half the real figure                                 major     Edges bench carries the mismatch; tuning uses one ramp      README records each bench's CPU time and the CI wall time
                                                                                  per band
    DR-11  Start-up budget summed to the limit                          minor     Level-terminated kick; ring does not wait for the bias       tuning prints the kick's end time and ``start_ns``
-   DR-12  Bias settling stated in the wrong unit                       minor     VBN and VBC budgeted to 0.5 mV                               wakeup prints ``vbn_ripple_mv``; mirror bench gives 18 to 22 ns
+   DR-12  Bias settling stated in the wrong unit                       minor     VBN and VBC budgeted to 0.5 mV                               mirror bench: 18 to 22 ns; wakeup: ripple 0.57 mV at typical and 1.4 mV at slow_cold, open
    =====  ===========================================================  ========  ===========================================================  ====================================================================
 
 2. Architecture change not yet reviewed
 =======================================
 
-Section 1.1 of the design notes shows that the tuning law of the plan does
+Section 1.1 of the design notes shows that the tuning law of the architecture does
 not hold with a decoupled tail fed by saturated legs. The ring will need a
 changed architecture, and that change must be reviewed the same way before
 it is built. Until then the tuning rows stay open.

@@ -261,6 +261,28 @@ def main():
     show(["band", "units", "I_TAIL uA"],
          [[code, round(current / unit), f"{current * 1e6:.0f}"] for code, current in zip(codes, currents)])
 
+    # base leg from the ring law
+    # B is the smallest base leg whose top band reaches the band centre at
+    # typical, mean of the two VCTRL ends, so the centre falls in the bank.
+    print()
+    print(f"Base leg choice, typical, top band at the mean of VCTRL {VCTRL_LOW} and {VCTRL_HIGH} V:")
+    print()
+    choices = []
+    chosen = None
+    for candidate in range(2, 6):
+        top = (candidate + sum(weights)) * unit
+        reach = 0.5 * (interpolate(ring["typical", VCTRL_LOW], "frequency", top)
+                       + interpolate(ring["typical", VCTRL_HIGH], "frequency", top))
+        if chosen is None and reach >= CHANNEL_HZ:
+            chosen = candidate
+        choices.append([candidate, f"{top * 1e6:.0f}", fixed(reach / 1e9), verdict(reach >= CHANNEL_HZ)])
+    show(["B", "top I_TAIL uA", "top band GHz", "reaches 2.45 GHz"], choices)
+    print()
+    print(f"table choice B = {chosen if chosen is not None else 'none of 2 to 5'}, netlist B = {base}")
+    if chosen != base:
+        print("The table's ideal sink keeps its current below TAIL = 0.25 V, where the real legs")
+        print("fall out of saturation, so the netlist takes B from the macro's own band search.")
+
     # bands per corner
     findings = {}
     for corner in CORNERS:

@@ -42,7 +42,7 @@ The pins are listed in the following table.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/rebandring.toml` on commit 021bede (2026-12-25), schematic netlists with estimated wire loads, no layout. The slow_cold tuning and wake-up figures come from the same run's records, measured again by rebandring/measure.py of commit 824ff3e, which reports a stand-in gain when no band reaches the ISM band and no longer fails on bias ripple. Every figure is from the transistors (schematic); none is from a model or an extracted layout.
+The figures below come from the CI run of commit 11beb99 on a clean clone (`.ci/run`, which runs `signoff run signoff/rebandring.toml`), 2026-12-25. The netlists are schematics with estimated wire loads and no layout, so every figure is from the transistors on the schematic; none is from a model or an extracted layout.
 
 | Row               | Limit            | typical  | slow_cold | fast_hot | Status  |
 |-------------------|------------------|----------|-----------|----------|---------|
@@ -81,17 +81,17 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## 5. Run time
 
-Each bench run uses one ngspice thread. The times below are the wall time of each run in the sign-off run of commit 021bede on 8 cores, taken from the run folders, so runs that shared the machine are counted at their loaded speed.
+Each bench run uses one ngspice thread. The times below are the wall time of each run in the CI run of commit 11beb99 on 8 cores, taken from the run folders, so runs that shared the machine are counted at their loaded speed.
 
-| Bench     | Runs | Longest run | Total |
-|-----------|------|-------------|-------|
-| edges     | 18   | 106 s       | 1449 s|
-| tuning    | 3    | 162 s       | 464 s |
-| wakeup    | 3    | 143 s       | 418 s |
-| power     | 1    | 96 s        | 96 s  |
-| powerdown | 1    | 52 s        | 52 s  |
+| Bench     | Runs | Longest run | Total  |
+|-----------|------|-------------|--------|
+| edges     | 18   | 71 s        | 1142 s |
+| tuning    | 3    | 155 s       | 448 s  |
+| wakeup    | 3    | 147 s       | 401 s  |
+| power     | 1    | 92 s        | 92 s   |
+| powerdown | 1    | 47 s        | 47 s   |
 
-The spec check of that run took 328 s of wall time. The wall time of a whole CI run is printed by .ci/run on its last line.
+The spec check of that run took 285 s, and the whole CI run, pytest included, took 300 s of wall time (printed by .ci/run on its last line).
 
 ## 6. Repository
 
