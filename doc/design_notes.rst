@@ -5,7 +5,9 @@ RebandRing design notes
 Each entry below is a failure met while the first cut was designed, with its
 cause and the fix that was built. Figures are from the schematic with
 estimated wire loads and no mismatch, at typical unless a corner is named.
-Block benches outside the project (development decks) are named as such.
+Each figure names its run. A development run is a deck or sweep script kept
+outside the repository and run by hand on 2026-12-25 while the block was
+designed. CI does not repeat it, so its figures are a record, not a check.
 
 1. Ring core
 ============
@@ -22,9 +24,10 @@ charge and the swing of the next gate, and these partly cancel. A slower
 interstage network lowers TAIL, which raises the swing and the charge, so
 most of the delay change is absorbed by TAIL and the frequency hardly moves.
 
-Four attempts are recorded. Each was run on a development deck with the
-ring, its gate drivers, the buffer on TAP and either an ideal tail sink or
-the band bank, at typical.
+Four attempts are recorded, at typical. Runs 1, 2 and 4 are development runs
+of the ring with its gate drivers and the buffer on TAP, fed by an ideal tail
+sink (runs 1 and 2) or by the band bank (run 4). Run 3 is ``make sizing`` on
+the tables of ``make tables`` at commit 22fbc04.
 
 .. table:: Attempts on the tuning window.
 
@@ -48,19 +51,21 @@ current sets the frequency and TAIL follows.
 
 With the buffer-input dummies on stages 1 and 2 (about 14.5 fF effective
 each) the three-stage ring topped out at 1.5 to 2.0 GHz with 400 uA in the
-top band. Cause: each inverter drives its dummy, the poly and the next
+top band (development runs of the whole macro, band sweep at VCTRL 0.2 and
+1.6 V). Cause: each inverter drives its dummy, the poly and the next
 gate, and with TAIL at 0.3 V both devices see only 1.5 V of swing. Fix: the
 interstage resistance was cut to 0.66 kohm, the gate to 0.42/0.84 um, the
 inverter to 5.0/3.0 um, and the base leg raised from three to five units
-(200 to 480 uA). Band 6 then gives 2.43 GHz at 0.9 V with TAIL at 0.17 V,
-below the 0.25 V that the architecture budgets for the legs (DR-6).
+(200 to 480 uA). Band 6 then gives 2.435 GHz at 0.9 V with TAIL at 0.177 V
+in the wake-up testbench of the CI run of commit 11beb99, below the 0.25 V that the architecture budgets for the legs (DR-6).
 
 1.3 Gate drivers held the gates fully on
 ----------------------------------------
 
 The first driver had a standing current branch (0.42/4 um at EN) feeding the
 PMOS replica. It drew about 25 uA and put VCP at 0.48 V even at VCTRL = 0,
-so the transmission gates were fully on across the whole range. Fix: the
+so the transmission gates were fully on across the whole range (development
+run of the ring core, VCTRL swept at a fixed TAIL of 0.35 V). Fix: the
 standing branch was removed, and the low-threshold input device with 24 kohm
 of degeneration now moves VCP from 1.22 V at 0.2 V to 0.49 V at 1.6 V.
 
@@ -68,14 +73,17 @@ of degeneration now moves VCP from 1.22 V at 0.2 V to 0.49 V at 1.6 V.
 ---------------------------
 
 The ring comment first gave 0.5 kohm for the 0.35 x 4 um poly. The kit
-model divides by (w - 0.056), not (w + 0.056), and ngspice gives 656 ohm.
+model divides by (w - 0.056), not (w + 0.056), and ngspice gives 656 ohm
+(development run of the resistor alone, typical).
 The comment was corrected.
 
 2. Bias mirror and band bank
 ============================
 
-Figures from the mirror testbench unless noted (``signoff sim
-signoff/rebandring.toml mirror --schematic``).
+Figures in 2.1 to 2.5 are development runs of the mirror testbench with the
+earlier three-unit base leg (``signoff sim`` with a development configuration
+and ``--schematic``). Section 5 gives the same testbench on the committed
+netlist.
 
 2.1 Unit ratio 1.011 to 1.025 with a half-width reference
 ---------------------------------------------------------
@@ -129,8 +137,8 @@ reports the ripple instead of a settling time.
 3. Output buffer
 ================
 
-Figures from the buffer block testbench (development deck), TAP emulated by
-a source through 1 kohm.
+Figures are development runs of the buffer block testbench, with TAP
+emulated by a source through 1 kohm.
 
 3.1 Duty 64% and swing 89.6% at typical
 ---------------------------------------
@@ -176,6 +184,26 @@ shell variables.
 
 A 5 ps step bounded the maximum step, so every run kept 200 points per
 period. Fix: 10 ps (50 ps in the power-down bench, which idles).
+
+4.3 Sign-off voided the slow_cold tuning and wake-up figures
+------------------------------------------------------------
+
+In the first whole sign-off run (commit 021bede) the measurement code raised
+at slow_cold, so kvco, start_up, wake_up, output_swing and output_duty had no
+figure there. Two causes. No band reaches 2.35 GHz at slow_cold, so the
+tuning gain had no window to judge, and VBN never held 0.5 mV, which voided
+the wake-up figures although VBN settling is only a diagnostic. Fix: when no
+band reaches 2.35 to 2.55 GHz the steepest slope of the nearest band stands
+in for the gain, with ``kvco_ism_windows`` printed as 0, and the wake-up
+testbench reports ``vbn_ripple_mv`` and gives ``vbn_settle_ns`` only when
+VBN holds 0.5 mV over the final fifth of the record. Both cases have tests.
+
+4.4 Mirror testbench missed the new units
+-----------------------------------------
+
+The five-unit base leg added units 11 and 12, which the mirror testbench did
+not read. Fix: the testbench prints all twelve ratios and takes its minimum
+and maximum over them.
 
 5. Mirror testbench record
 ==========================

@@ -355,14 +355,15 @@ def kick_end(time, kick, vdd, t_enable):
     return rising[0] - t_enable
 
 
-def level_settle(time, values, t_enable, final, band):
-    """Enable edge until values stay within band of final."""
+def level_settle(time, values, t_enable, final, band, hold_from):
+    """Enable edge until values stay within band of final, or None if they
+    still leave the band after hold_from."""
     outside = np.flatnonzero((time > t_enable) & (np.abs(values - final) > band))
     if outside.size == 0:
         return 0.0
     index = outside[-1]
-    if index == time.size - 1:
-        raise RecordError(f"never stays within {band * 1e3:.6g} mV of its final value")
+    if index == time.size - 1 or time[index] >= hold_from:
+        return None
     target = final + np.sign(values[index] - final) * band
     fraction = (target - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index]) - t_enable
@@ -581,12 +582,7 @@ def measure_wakeup(deck, directory):
     vbn_final = time_mean(time, record["vbn"], start, t_stop)
     final_span = (time >= start) & (time <= t_stop)
     vbn_ripple = np.abs(record["vbn"][final_span] - vbn_final).max()
-    try:
-        vbn_settle = level_settle(time, record["vbn"], t_enable, vbn_final, VBN_BAND)
-    except RecordError:
-        vbn_settle = None
-    if vbn_settle is not None and t_enable + vbn_settle > start:
-        vbn_settle = None
+    vbn_settle = level_settle(time, record["vbn"], t_enable, vbn_final, VBN_BAND, start)
 
     figures = {
         "settle_ns": settle * 1e9,

@@ -51,6 +51,15 @@ def levels(time, points):
     return np.interp(time, times, values)
 
 
+def enable_columns(time, enable, kick_end, stop):
+    """EN rising at enable, and the kick gate low from enable to kick_end."""
+    return {
+        "kick": levels(time, [(0, VDD), (enable, VDD), (enable + 0.1 * NS, 0), (kick_end, 0),
+                              (kick_end + 0.2 * NS, VDD), (stop, VDD)]),
+        "en": levels(time, [(0, 0), (enable, 0), (enable + 0.1 * NS, VDD), (stop, VDD)]),
+    }
+
+
 def code_columns(code):
     return {f"band{bit}": VDD * ((code >> bit) & 1) for bit in range(3)}
 
@@ -146,9 +155,7 @@ def wakeup_columns(vbn_ripple=0.0):
         "tap": np.where(running, case["tap_high"] - (case["tap_high"] - case["tap_low"]) * wave, VDD),
         "tail": case["tail_mean"] + case["tail_ripple"] * symmetric,
         "vbn": vbn,
-        "kick": levels(time, [(0, VDD), (enable, VDD), (enable + 0.1 * NS, 0), (kick_end, 0),
-                              (kick_end + 0.2 * NS, VDD), (stop, VDD)]),
-        "en": levels(time, [(0, 0), (enable, 0), (enable + 0.1 * NS, VDD), (stop, VDD)]),
+        **enable_columns(time, enable, kick_end, stop),
         **code_columns(np.full(time.size, case["band"])),
     }
 
@@ -266,9 +273,7 @@ def tuning_columns(variant=None, missing_band=None):
         "vdd": np.full(time.size, VDD),
         "vctrl": vctrl,
         "tail": tail,
-        "kick": levels(time, [(0, VDD), (enable, VDD), (enable + 0.1 * NS, 0), (kick_end, 0),
-                              (kick_end + 0.2 * NS, VDD), (stop, VDD)]),
-        "en": levels(time, [(0, 0), (enable, 0), (enable + 0.1 * NS, VDD), (stop, VDD)]),
+        **enable_columns(time, enable, kick_end, stop),
         **code_columns(code),
     }
 
