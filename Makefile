@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff tables sizing
+.PHONY: check test signoff tables sizing trials crossings
 
 # ----------------------------------------------------------------------------
 # Verification
@@ -31,3 +31,12 @@ tables:
 
 sizing:
 	$(PYTHON) -m rebandring.sizing
+
+trials:
+	$(PYTHON) -m rebandring.trials
+
+# Block benches once at the crossing corners, outside CI
+crossings:
+	signoff sim benches/crossings.toml edges wakeup powerdown mirror buffer \
+	  --corner slow_hot,fast_hot_low_supply,slow_cold_passives_low,fast_hot_passives_high \
+	  --samples 0 -j 4 --out build/crossings

@@ -1,186 +1,178 @@
-mirror bias_mirror and band_bank, unit ratios, kick and power-down
+mirror bias_mirror and band_bank, start-up kick, unit ratios and power-down
 * ============================================================================
 * mirror.sp   bias mirror and band bank testbench
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
+.param ibias_nominal=20u
 
 * ----------------------------------------------------------------------------
-* Supplies and inputs
+* Supplies
 * ----------------------------------------------------------------------------
-vdd   VDD   0 {vdd}
-vtail TAIL  0 0.4
+vdd      VDD       0         {vdd}
+vbiasvdd VDD       vdd_bias  0
+vbenchdd VDD       vdd_bench 0
 
-* enable high from 100 to 450 ns, bands all on
-ven    en_source    0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd} 450n {vdd} 450.1n 0)
-vband0 band0_source 0 dc {vdd} pwl(0 {vdd})
-vband1 band1_source 0 dc {vdd} pwl(0 {vdd})
-vband2 band2_source 0 dc {vdd} pwl(0 {vdd})
-ren    en_source    EN    1k
-rband0 band0_source BAND0 1k
-rband1 band1_source BAND1 1k
-rband2 band2_source BAND2 1k
+* ----------------------------------------------------------------------------
+* Enable and band code
+* ----------------------------------------------------------------------------
+* EN high from 100 to 600 ns, band code 0, 1, 2, 4, 7 from 100, 260, 360, 460, 560 ns
+ven      en_source    0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd} 600n {vdd} 600.1n 0)
+vband0   band0_source 0 dc {vdd} pwl(0 0 260n 0 260.1n {vdd} 360n {vdd} 360.1n 0 560n 0 560.1n {vdd})
+vband1   band1_source 0 dc {vdd} pwl(0 0 360n 0 360.1n {vdd} 460n {vdd} 460.1n 0 560n 0 560.1n {vdd})
+vband2   band2_source 0 dc {vdd} pwl(0 0 460n 0 460.1n {vdd})
+ren      en_source    EN    1k
+rband0   band0_source BAND0 1k
+rband1   band1_source BAND1 1k
+rband2   band2_source BAND2 1k
 
-* IBIAS from a PMOS mirror on its own supply
-vbias   bias_supply 0 {vdd}
-iref    bias_ref    0 20u
-xpref   bias_ref    bias_ref bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xpout   bias_out    bias_ref bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-vibias  bias_out    IBIAS 0
+* ----------------------------------------------------------------------------
+* IBIAS from a PMOS mirror on VDD
+* ----------------------------------------------------------------------------
+* Self-cascoded, so the copy holds within about 0.2% over the pin voltage
+* range. A long-channel pair here recovers over some 80 ns from the pin
+* dropping at the enable edge, which the bias then follows.
+iref     bias_ref  0         {ibias_nominal}
+xpref    ref_mid   bias_ref  vdd_bench vdd_bench sky130_fd_pr__pfet_01v8     w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xprefc   bias_ref  bias_ref  ref_mid   vdd_bench sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xpout    out_mid   bias_ref  vdd_bench vdd_bench sky130_fd_pr__pfet_01v8     w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xpoutc   bias_out  bias_ref  out_mid   vdd_bench sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+vibias   bias_out  IBIAS    0
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xbias VDD 0 EN IBIAS VBN VBC bias_mirror
-xbank 0 EN TAIL VBN VBC BAND0 BAND1 BAND2 band_bank
+xbias    vdd_bias 0 EN IBIAS VBN VBC bias_mirror
+vvbnload VBN      vbn_load 0
+iprobe   0        vbn_load dc 0 ac 1u
+xbank    0 EN tail_bank vbn_load BAND0 BAND1 BAND2 band_bank
+
+* TAIL follows the replica drain, so each leg sees the replica's own bias
+vtailmeas tail_bank tail_hold 0
+etail     tail_hold 0 xbias.replica 0 1
 
 .control
 set num_threads=1
-save VDD EN VBN VBC IBIAS xbias.kick i(vdd) i(vtail) i(vibias)
-save @m.xbank.xunit1.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit1.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit2.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit2.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit3.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit3.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit4.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit4.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit5.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit5.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit6.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit6.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit7.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit7.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit8.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
-save @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
+* units of the band bank
+let n_leg         = 2
+let base_units    = 6
+let ibias_nominal = 20u
+save VDD VBN VBC EN IBIAS vbn_load xbias.kick xbias.replica i(vbiasvdd) i(vtailmeas) i(vibias) i(vvbnload)
 
 * ----------------------------------------------------------------------------
-* Enable and disable transient
+* Enable, band steps and power-down
 * ----------------------------------------------------------------------------
-tran 20p 1000n 0 100p
-let unit1 = @m.xbank.xunit1.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit1.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit2 = @m.xbank.xunit2.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit2.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit3 = @m.xbank.xunit3.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit3.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit4 = @m.xbank.xunit4.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit4.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit5 = @m.xbank.xunit5.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit5.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit6 = @m.xbank.xunit6.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit6.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit7 = @m.xbank.xunit7.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit7.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit8 = @m.xbank.xunit8.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit9 = @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit10 = @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit11 = @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit12 = @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
+tran 10p 1100n 0 20p
 
-* sentinels, since a failed measure keeps its old value
-foreach name t_enable t_disable kick_fall kick_rise vbn_v vbc_v ibias_a supply_a ibias_pin_v pd_supply_a pd_tail_a pd_ibias_a vbn_last vbc_last
-  let $name = -1e30
+* A failed measure keeps its old value, so every result starts at a sentinel.
+let sentinel = -1e30
+foreach name t_enable kick_fall kick_rise vbn_final vbc_final vbn_kick vbc_kick vbn_peak vbc_peak vbn_low vbc_low vbn_1mv vbn_halfmv vbc_1mv vbc_halfmv pin_v bench_a bias_a replica_v code0_a code1_a code2_a code4_a code0_ib code1_ib code2_ib code4_ib pd_vdd_a pd_tail_a pd_ibias_a
+  let $name = sentinel
 end
 
-* edges and kick
-let half_supply = 0.5 * v(vdd)[0]
-meas tran t_enable  when v(en)=half_supply rise=1
-meas tran t_disable when v(en)=half_supply fall=1
-meas tran kick_fall when v(xbias.kick)=half_supply fall=1 td=100n
-meas tran kick_rise when v(xbias.kick)=half_supply rise=1 td=100n
+let half = 0.5 * v(vdd)[0]
+meas tran t_enable  when v(en)=half rise=1
+meas tran kick_fall when v(xbias.kick)=half fall=1 from=100n
+meas tran kick_rise when v(xbias.kick)=half rise=1 from=kick_fall
 
-* settled values
-meas tran vbn_v    avg v(vbn)     from=410n to=450n
-meas tran vbc_v    avg v(vbc)     from=410n to=450n
-meas tran ibias_a  avg i(vibias)  from=410n to=450n
-meas tran supply_a avg i(vdd)     from=410n to=450n
-meas tran ibias_pin_v avg v(ibias) from=410n to=450n
+* settled values with band code 0
+meas tran vbn_final avg v(vbn)           from=220n to=258n
+meas tran vbc_final avg v(vbc)           from=220n to=258n
+meas tran pin_v     avg v(ibias)         from=220n to=258n
+meas tran bench_a   avg i(vibias)        from=220n to=258n
+meas tran bias_a    avg i(vbiasvdd)      from=220n to=258n
+meas tran replica_v avg v(xbias.replica) from=220n to=258n
 
-* power-down, last 200 ns of the record
-meas tran pd_supply_a avg i(vdd)    from=800n to=1000n
-meas tran pd_tail_a   avg i(vtail)  from=800n to=1000n
-meas tran pd_ibias_a  avg i(vibias) from=800n to=1000n
+* kick end and what is left to settle
+meas tran vbn_kick  find v(vbn) at=kick_rise
+meas tran vbc_kick  find v(vbc) at=kick_rise
+meas tran vbn_peak  max v(vbn) from=100n to=258n
+meas tran vbc_peak  max v(vbc) from=100n to=258n
+meas tran vbn_low   min v(vbn) from=kick_rise to=258n
+meas tran vbc_low   min v(vbc) from=kick_rise to=258n
 
-* last exit from the 0.5 mV band
-let vbn_error = abs(v(vbn) - vbn_v)
-let vbc_error = abs(v(vbc) - vbc_v)
-meas tran vbn_last when vbn_error=0.5m cross=last from=100n to=450n
-meas tran vbc_last when vbc_error=0.5m cross=last from=100n to=450n
+* last exit from each settling band
+let vbn_error = abs(v(vbn) - vbn_final)
+let vbc_error = abs(v(vbc) - vbc_final)
+meas tran vbn_1mv    when vbn_error=1m   cross=last from=100n to=258n
+meas tran vbn_halfmv when vbn_error=0.5m cross=last from=100n to=258n
+meas tran vbc_1mv    when vbc_error=1m   cross=last from=100n to=258n
+meas tran vbc_halfmv when vbc_error=0.5m cross=last from=100n to=258n
 
-compose measured values t_enable t_disable kick_fall kick_rise vbn_v vbc_v ibias_a supply_a ibias_pin_v pd_supply_a pd_tail_a pd_ibias_a vbn_last vbc_last
-let failed = vecmin(measured) lt -1e29
+* tail current for band codes 0, 1, 2 and 4, negative into the bank
+meas tran code0_a  avg i(vtailmeas) from=220n to=258n
+meas tran code1_a  avg i(vtailmeas) from=320n to=358n
+meas tran code2_a  avg i(vtailmeas) from=420n to=458n
+meas tran code4_a  avg i(vtailmeas) from=520n to=558n
+meas tran code0_ib avg i(vibias)    from=220n to=258n
+meas tran code1_ib avg i(vibias)    from=320n to=358n
+meas tran code2_ib avg i(vibias)    from=420n to=458n
+meas tran code4_ib avg i(vibias)    from=520n to=558n
+
+* power-down with every band switch on, last 200 ns
+meas tran pd_vdd_a   avg i(vbiasvdd)  from=900n to=1100n
+meas tran pd_tail_a  avg i(vtailmeas) from=900n to=1100n
+meas tran pd_ibias_a avg i(vibias)    from=900n to=1100n
+
+compose results values t_enable kick_fall kick_rise vbn_final vbc_final vbn_kick vbc_kick vbn_peak vbc_peak vbn_low vbc_low vbn_1mv vbn_halfmv vbc_1mv vbc_halfmv pin_v bench_a bias_a replica_v code0_a code1_a code2_a code4_a code0_ib code1_ib code2_ib code4_ib pd_vdd_a pd_tail_a pd_ibias_a
+let failed = vecmin(results) lt -1e29
+set measures_failed = $&failed
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 if failed
   echo ERROR: a measure failed and kept its sentinel
-  print measured
-end
-
-* figures, unit currents just before the falling edge
-let settled = mean(time lt 449n) * length(time) - 1
-let unit1_ratio = unit1[settled] / (2*ibias_a)
-let unit2_ratio = unit2[settled] / (2*ibias_a)
-let unit3_ratio = unit3[settled] / (2*ibias_a)
-let unit4_ratio = unit4[settled] / (2*ibias_a)
-let unit5_ratio = unit5[settled] / (2*ibias_a)
-let unit6_ratio = unit6[settled] / (2*ibias_a)
-let unit7_ratio = unit7[settled] / (2*ibias_a)
-let unit8_ratio = unit8[settled] / (2*ibias_a)
-let unit9_ratio = unit9[settled] / (2*ibias_a)
-let unit10_ratio = unit10[settled] / (2*ibias_a)
-let unit11_ratio = unit11[settled] / (2*ibias_a)
-let unit12_ratio = unit12[settled] / (2*ibias_a)
-compose ratios values unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio unit11_ratio unit12_ratio
-let unit_ratio_min = vecmin(ratios)
-let unit_ratio_max = vecmax(ratios)
-let ibias_ua       = ibias_a * 1e6
-let bias_ua        = -supply_a * 1e6
-let kick_end_ns    = (kick_rise - t_enable) * 1e9
-let vbn_settle_ns  = (vbn_last - t_enable) * 1e9
-let vbc_settle_ns  = (vbc_last - t_enable) * 1e9
-let powerdown_bias_na = abs(pd_supply_a) * 1e9
-let powerdown_bank_na = abs(pd_tail_a) * 1e9
-let powerdown_na   = powerdown_bias_na + powerdown_bank_na
-let ibias_pd_na    = abs(pd_ibias_a) * 1e9
-if failed = 0
-  print unit1_ratio unit2_ratio unit3_ratio unit4_ratio unit5_ratio unit6_ratio unit7_ratio unit8_ratio unit9_ratio unit10_ratio unit11_ratio unit12_ratio
-  print unit_ratio_min unit_ratio_max
-  print vbn_v vbc_v ibias_ua bias_ua
-  print kick_end_ns vbn_settle_ns vbc_settle_ns
-  print powerdown_na powerdown_bias_na powerdown_bank_na ibias_pd_na
-end
-
-* ----------------------------------------------------------------------------
-* TAIL from 0.25 to 1.0 V, enabled
-* ----------------------------------------------------------------------------
-set vbn_tran = $&vbn_v
-dc vtail 0.25 1.0 0.05
-let unit1 = @m.xbank.xunit1.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit1.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit2 = @m.xbank.xunit2.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit2.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit3 = @m.xbank.xunit3.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit3.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit4 = @m.xbank.xunit4.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit4.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit5 = @m.xbank.xunit5.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit5.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit6 = @m.xbank.xunit6.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit6.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit7 = @m.xbank.xunit7.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit7.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit8 = @m.xbank.xunit8.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit8.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit9 = @m.xbank.xunit9.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit9.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit10 = @m.xbank.xunit10.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit10.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit11 = @m.xbank.xunit11.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit11.xcb.msky130_fd_pr__nfet_01v8[id]
-let unit12 = @m.xbank.xunit12.xca.msky130_fd_pr__nfet_01v8[id] + @m.xbank.xunit12.xcb.msky130_fd_pr__nfet_01v8[id]
-compose low  values unit1[0]/(2*i(vibias)[0]) unit2[0]/(2*i(vibias)[0]) unit3[0]/(2*i(vibias)[0]) unit4[0]/(2*i(vibias)[0]) unit5[0]/(2*i(vibias)[0]) unit6[0]/(2*i(vibias)[0]) unit7[0]/(2*i(vibias)[0]) unit8[0]/(2*i(vibias)[0]) unit9[0]/(2*i(vibias)[0]) unit10[0]/(2*i(vibias)[0]) unit11[0]/(2*i(vibias)[0]) unit12[0]/(2*i(vibias)[0])
-compose high values unit1[15]/(2*i(vibias)[15]) unit2[15]/(2*i(vibias)[15]) unit3[15]/(2*i(vibias)[15]) unit4[15]/(2*i(vibias)[15]) unit5[15]/(2*i(vibias)[15]) unit6[15]/(2*i(vibias)[15]) unit7[15]/(2*i(vibias)[15]) unit8[15]/(2*i(vibias)[15]) unit9[15]/(2*i(vibias)[15]) unit10[15]/(2*i(vibias)[15]) unit11[15]/(2*i(vibias)[15]) unit12[15]/(2*i(vibias)[15])
-let tail_low_ratio_min  = vecmin(low)
-let tail_low_ratio_max  = vecmax(low)
-let tail_high_ratio_min = vecmin(high)
-let tail_high_ratio_max = vecmax(high)
-
-* the sweep must land on the transient's operating point
-let dc_vbn_error_mv = abs(v(vbn)[3] - $vbn_tran) * 1e3
-if dc_vbn_error_mv > 1
-  echo ERROR: DC operating point differs from the transient by $&dc_vbn_error_mv mV
+  print results
 else
-  print tail_low_ratio_min tail_low_ratio_max tail_high_ratio_min tail_high_ratio_max
+  let kick_end_ns          = (kick_rise - t_enable) * 1e9
+  let vbn_v                = vbn_final
+  let vbc_v                = vbc_final
+  let vbn_headroom_v       = v(vdd)[0] - vbn_final
+  let vbn_residual_mv      = (vbn_final - vbn_kick) * 1e3
+  let vbc_residual_mv      = (vbc_final - vbc_kick) * 1e3
+  let vbn_undershoot_mv    = (vbn_final - vbn_low) * 1e3
+  let vbc_undershoot_mv    = (vbc_final - vbc_low) * 1e3
+  let vbn_overshoot_mv     = (vbn_peak - vbn_final) * 1e3
+  let vbc_overshoot_mv     = (vbc_peak - vbc_final) * 1e3
+  let vbn_settle_1mv_ns    = (vbn_1mv - t_enable) * 1e9
+  let vbn_settle_halfmv_ns = (vbn_halfmv - t_enable) * 1e9
+  let vbc_settle_1mv_ns    = (vbc_1mv - t_enable) * 1e9
+  let vbc_settle_halfmv_ns = (vbc_halfmv - t_enable) * 1e9
+  let ibias_pin_v          = pin_v
+  let ibias_headroom_v     = v(vdd)[0] - pin_v
+  let ibias_error_pct      = (bench_a / ibias_nominal - 1) * 100
+  let replica_drain_v      = replica_v
+  let bias_current_ua      = abs(bias_a) * 1e6
+  let base_leg_ratio       = -code0_a / (base_units * n_leg * code0_ib)
+  let leg1_ratio           = (code0_a - code1_a) / (n_leg * 0.5 * (code1_ib + code0_ib))
+  let leg2_ratio           = (code0_a - code2_a) / (2 * n_leg * 0.5 * (code2_ib + code0_ib))
+  let leg4_ratio           = (code0_a - code4_a) / (4 * n_leg * 0.5 * (code4_ib + code0_ib))
+  let powerdown_bias_na    = abs(pd_vdd_a) * 1e9
+  let powerdown_bank_na    = abs(pd_tail_a) * 1e9
+  let powerdown_ibias_na   = abs(pd_ibias_a) * 1e9
+  let powerdown_ua         = (abs(pd_vdd_a) + abs(pd_tail_a) + abs(pd_ibias_a)) * 1e6
+  print kick_end_ns vbn_v vbc_v vbn_headroom_v
+  print vbn_residual_mv vbc_residual_mv vbn_undershoot_mv vbc_undershoot_mv vbn_overshoot_mv vbc_overshoot_mv
+  print vbn_settle_1mv_ns vbn_settle_halfmv_ns vbc_settle_1mv_ns vbc_settle_halfmv_ns
+  print ibias_pin_v ibias_headroom_v ibias_error_pct replica_drain_v bias_current_ua
+  print base_leg_ratio leg1_ratio leg2_ratio leg4_ratio
+  print powerdown_ua powerdown_bias_na powerdown_bank_na powerdown_ibias_na
+end
+
+* ----------------------------------------------------------------------------
+* Capacitance on VBN
+* ----------------------------------------------------------------------------
+* A 1 uA probe at 100 MHz at the operating point, where every DC value gives
+* EN high and band code 7. The load side is read through the ammeter between
+* the bias output and the load, the whole node from the probe voltage.
+op
+ac lin 1 100meg 100meg
+let omega   = 2 * pi * 100e6
+let load_y  = (1u + i(vvbnload)) / v(vbn_load)
+let total_y = 1u / v(vbn_load)
+if $measures_failed = 0
+  let vbn_load_pf  = imag(load_y) / omega * 1e12
+  let vbn_total_pf = imag(total_y) / omega * 1e12
+  print vbn_load_pf vbn_total_pf
 end
 .endc
 .end
-

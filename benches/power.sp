@@ -2,7 +2,6 @@
 * ============================================================================
 * power.sp   supply power at 2.45 GHz, typical
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
@@ -11,13 +10,17 @@
 * ----------------------------------------------------------------------------
 .param vdd      = 1.8
 .param t_enable = 2n
-.param t_stop   = 122n
+.param t_probe  = 60n
+.param t_stop   = 102n
 .param periods  = 100
 .param vctrl    = 0.9
 .param code     = 0
 .param band0_level = {vdd*(code-2*floor(code/2))}
 .param band1_level = {vdd*(floor(code/2)-2*floor(code/4))}
 .param band2_level = {vdd*floor(code/4)}
+
+.csparam t_probe = {t_probe}
+.csparam t_stop  = {t_stop}
 
 * ----------------------------------------------------------------------------
 * Bench sources
@@ -30,19 +33,20 @@ XBOUT   ibias    bias_ref bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=20 l
 
 VEN     en_source    0 pwl(0 0 {t_enable-50p} 0 {t_enable+50p} {vdd})
 REN     en_source    en 1k
-VBAND0  band0_source 0 {band0_level}
-VBAND1  band1_source 0 {band1_level}
-VBAND2  band2_source 0 {band2_level}
+VBAND0  band0_source 0 pwl(0 {band0_level})
+VBAND1  band1_source 0 pwl(0 {band1_level})
+VBAND2  band2_source 0 pwl(0 {band2_level})
 RBAND0  band0_source band0 1k
 RBAND1  band1_source band1 1k
 RBAND2  band2_source band2 1k
 VCTRL   vctrl_source 0 {vctrl}
 RCTRL   vctrl_source vctrl 10k
 
-* divider input, 20 fF of gate on its own supply
+* divider input, a kit inverter on its own supply that takes 20 fF of gate
+* charge per volt over a full swing at typical
 VLOAD   load_supply  0 {vdd}
-XLOADP  load out load_supply load_supply sky130_fd_pr__pfet_01v8 w=3.0 l=0.5 ad=0.87  as=0.87  pd=6.58 ps=6.58 nf=1
-XLOADN  load out 0           0           sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XLOADP  load out load_supply load_supply sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 nf=1
+XLOADN  load out 0           0           sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18 nf=1
 
 * ----------------------------------------------------------------------------
 * Macro
@@ -53,18 +57,22 @@ XDUT    vdd 0 en band0 band1 band2 vctrl ibias out rebandring
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out vdd vvdd#branch
+save out vdd vctrl band0 band1 band2 vvdd#branch
 
-* band search at 0.9 V, bisection on the code
+* ----------------------------------------------------------------------------
+* Band search at 0.9 V, bisection on the code
+* ----------------------------------------------------------------------------
 * Search state lives in the const plot, because every tran opens a new one.
+* Steps are bounded by the truncation error alone (trtol 1), not by a fixed
+* 10 ps.
 setplot const
 let f_target = 2.45e9
 let low = 0
 let high = 7
 let f_low = -1
 let f_high = -1
-let step = 0
-while step < 5
+let step_index = 0
+while step_index < 5
   if high - low > 1
     let code_now = floor((low + high) / 2)
   else
@@ -80,13 +88,14 @@ while step < 5
   end
   alterparam code = $&code_now
   reset
-  tran 10p 80n
+  option trtol=1
+  tran 10p $&t_probe 0 1n
   let half = vdd[0] / 2
   let period = -1
-  meas tran period TRIG v(out) VAL=$&half TD=40n RISE=1 TARG v(out) VAL=$&half TD=40n RISE=31
+  meas tran period TRIG v(out) VAL=$&half TD=30n RISE=1 TARG v(out) VAL=$&half TD=30n RISE=21
   let probe = 0
   if period > 0
-    let probe = 30 / period
+    let probe = 20 / period
   end
   set probe_frequency = $&probe
   setplot const
@@ -107,7 +116,7 @@ while step < 5
       let f_low = f_now
     end
   end
-  let step = step + 1
+  let step_index = step_index + 1
 end
 let best = low
 if abs(f_high - f_target) < abs(f_low - f_target)
@@ -115,7 +124,11 @@ if abs(f_high - f_target) < abs(f_low - f_target)
 end
 set best_code = $&best
 
-* VCTRL search in that band, secant to 0.5%
+* ----------------------------------------------------------------------------
+* VCTRL search in that band, secant to 0.2%
+* ----------------------------------------------------------------------------
+* The search aims inside the 0.5% that the record must meet, because the
+* record is read later in time than the probes.
 alterparam code = $best_code
 setplot const
 let v_now = 0.9
@@ -125,9 +138,9 @@ if best = high
 end
 let v_last = 1.2
 let f_last = -1
-let step = 0
-while step < 6
-  if abs(f_now - f_target) < 0.005 * f_target
+let step_index = 0
+while step_index < 8
+  if abs(f_now - f_target) < 0.002 * f_target
     break
   end
   if f_last < 0
@@ -143,13 +156,14 @@ while step < 6
   end
   alterparam vctrl = $&v_next
   reset
-  tran 10p 80n
+  option trtol=1
+  tran 10p $&t_probe 0 1n
   let half = vdd[0] / 2
   let period = -1
-  meas tran period TRIG v(out) VAL=$&half TD=40n RISE=1 TARG v(out) VAL=$&half TD=40n RISE=31
+  meas tran period TRIG v(out) VAL=$&half TD=30n RISE=1 TARG v(out) VAL=$&half TD=30n RISE=21
   let probe = 0
   if period > 0
-    let probe = 30 / period
+    let probe = 20 / period
   end
   set probe_frequency = $&probe
   setplot const
@@ -161,17 +175,18 @@ while step < 6
   if abs(v_now - v_last) < 1e-3
     break
   end
-  let step = step + 1
+  let step_index = step_index + 1
 end
 set vctrl_found = $&v_now
 
-* power record, 100 periods at the end
+* ----------------------------------------------------------------------------
+* Power record, 100 periods at the end
+* ----------------------------------------------------------------------------
 alterparam vctrl = $vctrl_found
 reset
-tran 10p 122n
+option trtol=1
+tran 10p $&t_stop 0 1n
 let ivdd = -vvdd#branch
-wrdata power.txt out vdd ivdd
-echo vctrl_found = $vctrl_found
-echo band_searched = $best_code
+wrdata power.txt out vdd ivdd vctrl band0 band1 band2
 .endc
 .end

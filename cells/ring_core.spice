@@ -5,116 +5,183 @@
 * ----------------------------------------------------------------------------
 * Delay stage
 * ----------------------------------------------------------------------------
-* Inverter on TAIL, then the transmission gate in parallel with the poly
-* bound into the next stage's gate.
-.subckt ring_stage IN OUT DRAIN VDD VSS TAIL VCN VCP
+* The gate's channel charge moves between the two nodes as it turns on, so
+* a current-limited band would slow down with VCTRL. Each node therefore
+* carries an NMOS gated by VCP and a PMOS gated by VCN, equal to the gate's
+* halves, whose channels vanish as the gate's appear.
+.subckt ring_stage IN DRAIN OUT VDD VSS TAIL VCN VCP
 
 * inverter
-XP  DRAIN IN  VDD  VDD sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 nf=1  $ rise matched to tail-limited fall
-XN  DRAIN IN  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1  $ fall set by TAIL, not by width
+XP   DRAIN IN   VDD   VDD sky130_fd_pr__pfet_01v8     w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 nf=1  $ three times XN, fast rise so the tail sets the span
+XN   DRAIN IN   TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58  ps=9.58  nf=1  $ low threshold, speed at slow_cold
 
 * transmission gate
-XTN DRAIN VCN OUT  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ small, its channel loads OUT
-XTP DRAIN VCP OUT  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1  $ twice XTN for hole mobility
+XTN  DRAIN VCN  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ passes falling edges
+XTP  DRAIN VCP  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ passes rising edges, three times XTN
+
+* channel charge holders, drain side
+XHND DRAIN VCP  DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ equal to XTN
+XHPD DRAIN VCN  DRAIN VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ equal to XTP
+
+* channel charge holders, output side
+XHNO OUT   VCP  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ equal to XTN
+XHPO OUT   VCN  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ equal to XTP
 
 * off-state bound
-XR  DRAIN OUT sky130_fd_pr__res_generic_po w=0.35 l=4                                                 $ 0.66 kohm
+XR   DRAIN OUT  sky130_fd_pr__res_generic_po w=0.35 l=6                                                          $ 0.98 kohm, sets band 0 at fast_hot
 
-* wire-load estimates
-CWD DRAIN VSS 2f
-CWO OUT   VSS 1f
-CRP OUT   VSS 1f                                                                                       $ poly to substrate, 0.15 fF/um
+* wire and poly-to-substrate estimates
+CWD  DRAIN VSS  2f
+CWO  OUT   VSS  2f
 
 .ends ring_stage
 
 * ----------------------------------------------------------------------------
-* Buffer input dummy
+* Buffer-input dummy
 * ----------------------------------------------------------------------------
-* Exact copy of the output buffer's input network, its first inverter and
-* the second inverter's gates, so stages 1 and 2 see the load of stage 3.
-.subckt ring_dummy IN VDD VSS EN ENB
-XCIN GATE IN   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-CBOT IN   VSS  1.5f
-XP1  MID  GATE VDD VDD sky130_fd_pr__pfet_01v8 w=5.0  l=0.18 ad=1.45  as=1.45  pd=10.58 ps=10.58 nf=1
-XN1  MID  GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
-XRF1 MID  RF1  sky130_fd_pr__res_generic_po w=0.35 l=52.5
-XRF2 RF1  FBM  sky130_fd_pr__res_generic_po w=0.35 l=52.5
-XTN  FBM  EN   FBG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1
-XTP  FBM  ENB  FBG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1
-XRF3 FBG  RF3  sky130_fd_pr__res_generic_po w=0.35 l=52.5
-XRF4 RF3  GATE sky130_fd_pr__res_generic_po w=0.35 l=52.5
-CRF0 MID  VSS  3.9f
-CRF1 RF1  VSS  7.8f
-CRF2 FBM  VSS  3.9f
-CRF3 FBG  VSS  3.9f
-CRF4 RF3  VSS  7.8f
-CRF5 GATE VSS  3.9f
-XPU  GATE EN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1
-XP2  DRV  MID  VDD VDD sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1
-XN2  DRV  MID  VSS VSS sky130_fd_pr__nfet_01v8 w=1.4  l=0.18 ad=0.406 as=0.406 pd=3.38  ps=3.38  nf=1
-CMID MID  VSS  1f
-CDRV DRV  VSS  1f
+* Copy of the output buffer's input network, so stages 1 and 2 see the load
+* of stage 3. tests/test_cells.py holds it equal to buffer_input device for
+* device. STAGE2 keeps only its wire load, which moves the load on IN by
+* under 0.2 %.
+.subckt ring_dummy VDD VSS EN IN
+
+* coupling, top plate (c0) on IN, m3 bottom plate (c1) on GATE
+XCIN  IN     GATE              sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+CBOT  GATE   VSS    0.5f
+CWG   GATE   VSS    0.5f
+
+* first inverter, signal finger
+XP1   STAGE1 GATE   VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XN1   STAGE1 GATE   FOOT1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XF1   FOOT1  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+XU1   STAGE1 EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+CW1   STAGE1 VSS    1f
+
+* first inverter, bias finger
+XPB   BIAS   GATE   VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XNB   BIAS   GATE   FOOTB  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XFB   FOOTB  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+XUB   BIAS   EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+CWB   BIAS   VSS    1f
+
+* feedback, 99.5 kohm in six strips of res_high_po
+XR1   GATE   LINE1  VSS        sky130_fd_pr__res_high_po w=0.35 l=2
+XR2   LINE1  LINE2  VSS        sky130_fd_pr__res_high_po w=0.35 l=4
+XR3   LINE2  LINE3  VSS        sky130_fd_pr__res_high_po w=0.35 l=8
+XR4   LINE3  LINE4  VSS        sky130_fd_pr__res_high_po w=0.35 l=16
+XR5   LINE4  LINE5  VSS        sky130_fd_pr__res_high_po w=0.35 l=32
+XR6   LINE5  BIAS   VSS        sky130_fd_pr__res_high_po w=0.35 l=32
+
+* poly edges to substrate, 0.11 fF/um, half of each strip at each end
+CP0   GATE   VSS    0.23f
+CP1   LINE1  VSS    0.56f
+CP2   LINE2  VSS    0.89f
+CP3   LINE3  VSS    1.56f
+CP4   LINE4  VSS    2.88f
+CP5   LINE5  VSS    3.77f
+CP6   BIAS   VSS    1.88f
+
+* second stage, two copies of the first so its threshold matches STAGE1's centre
+XP2A  STAGE2 STAGE1 VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XN2A  STAGE2 STAGE1 FOOT2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XF2A  FOOT2  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+XP2B  STAGE2 STAGE1 VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
+XN2B  STAGE2 STAGE1 FOOT2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XF2B  FOOT2  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
+XU2   STAGE2 EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+CW2   STAGE2 VSS    1f
 .ends ring_dummy
+
+* ----------------------------------------------------------------------------
+* Gate driver
+* ----------------------------------------------------------------------------
+* VCTRL sets one current through a degenerated NMOS, and copies of it lift
+* VCN from VSS and pull VCP from VDD through equal poly loads, so VCN + VCP
+* stays near VDD. The transconductor starts at its own threshold, 0.4 to
+* 0.5 V, and runs out of headroom near 1.2 V, where VCP is within 0.1 V of
+* VSS and VCN within about 0.15 V of VDD. A trickle of a few microamps
+* keeps the mirrors conducting below that threshold. Without it a mirror
+* left with no current turned off in weak inversion, and VCP crept up for
+* more than 50 ns after VCTRL fell to 0.2 V. The trickle lifts VCN at 0.2 V
+* to 0.1 to 0.4 V, which the gate does not yet conduct at.
+.subckt ring_driver VDD VSS EN ENB VCTRL VCN VCP
+
+* transconductor
+XGM  GM     VCTRL SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 nf=1  $ low threshold, tuning from 0.45 V
+XRS  SOURCE GMSW  sky130_fd_pr__res_generic_po w=0.35 l=38                                                         $ 6.2 kohm, gain about 2.3
+XGSW GMSW   EN    VSS    VSS sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1  $ power-down switch
+
+* trickle, keeps the mirrors out of weak inversion below threshold
+XTK1 GM       EN TRICKLE1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1  $ eight in series, 2 to 8 uA
+XTK2 TRICKLE1 EN TRICKLE2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK3 TRICKLE2 EN TRICKLE3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK4 TRICKLE3 EN TRICKLE4  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK5 TRICKLE4 EN TRICKLE5  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK6 TRICKLE5 EN TRICKLE6  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK7 TRICKLE6 EN TRICKLE7  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XTK8 TRICKLE7 EN VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* mirror supply, cut in power-down
+* An off low-threshold PMOS leaks about 0.2 uA/um at fast_hot, and the
+* mirrors leaked 19 uA there with their sources on VDD.
+XMSW MIRROR ENB   VDD    VDD sky130_fd_pr__pfet_01v8     w=64  l=0.18 ad=18.56 as=18.56 pd=128.6 ps=128.6 nf=1  $ 8 mV at full current
+
+* VCN, copy into a load to VSS
+XPD  GM     GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ wide for XGM headroom, short for speed
+XPN  VCN    GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ equal to XPD
+XRN  VCN    VSS   sky130_fd_pr__res_generic_po w=0.35 l=167                                                        $ 27.4 kohm
+
+* VCP, copy into a load to VDD
+XPP  NDIODE GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ equal to XPD
+XND  NDIODE NDIODE VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1  $ pulls VCP to 0.05 V
+XNP  VCP    NDIODE VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1  $ equal to XND
+XRP  VDD    VCP   sky130_fd_pr__res_generic_po w=0.35 l=167                                                        $ 27.4 kohm, equal to XRN
+
+.ends ring_driver
 
 * ----------------------------------------------------------------------------
 * Ring core
 * ----------------------------------------------------------------------------
-.subckt ring_core VDD VSS EN VCTRL TAIL TAP
+* VBN and VBC are not used here. The driver needs no reference current,
+* because its transconductor is set by poly alone.
+.subckt ring_core VDD VSS EN VCTRL VBN VBC TAIL TAP
 
 * enable complement
-XENP ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-XENN ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+XENP ENB    EN    VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1
+XENN ENB    EN    VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1
 
 * stages, TAP is stage 3's inverter output
-XS1 GATE1 GATE2 DRAIN1 VDD VSS TAIL VCN VCP ring_stage
-XS2 GATE2 GATE3 DRAIN2 VDD VSS TAIL VCN VCP ring_stage
-XS3 GATE3 GATE1 TAP    VDD VSS TAIL VCN VCP ring_stage
+XS1  GATE1  DRAIN1 GATE2 VDD VSS TAIL VCN VCP ring_stage
+XS2  GATE2  DRAIN2 GATE3 VDD VSS TAIL VCN VCP ring_stage
+XS3  GATE3  TAP    GATE1 VDD VSS TAIL VCN VCP ring_stage
 
-* buffer-input dummies
-XD1 DRAIN1 VDD VSS EN ENB ring_dummy
-XD2 DRAIN2 VDD VSS EN ENB ring_dummy
+* buffer-input dummies on stages 1 and 2
+XD1  VDD VSS EN DRAIN1 ring_dummy
+XD2  VDD VSS EN DRAIN2 ring_dummy
 
-* TAIL decoupling
-XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                      $ 1 pF, tail ripple under 50 mV
-
-* ----------------------------------------------------------------------------
-* Gate drivers
-* ----------------------------------------------------------------------------
-* VCTRL sets CONTROL_CURRENT through the degenerated input device. The PMOS
-* diode gives VCP below VDD and a mirrored share into the NMOS diode gives
-* VCN above TAIL, so both halves of each gate turn on together with the
-* ring swing, whatever TAIL is.
-
-* voltage to current
-XVI  VCP        VCTRL DEGEN      VSS sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  nf=1  $ low threshold, tuning from 0.3 V
-XRS  DEGEN      DEGEN_SW         sky130_fd_pr__res_generic_po w=0.35 l=200                                   $ 24 kohm, linear slope
-XVIS DEGEN_SW   EN    VSS        VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  nf=1  $ power-down switch
-
-* PMOS replica, VCP
-XPD  VCP        VCP   VDD        VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1  $ long, wide overdrive range
-
-* NMOS replica, VCN
-XPM  VCN        VCP   MIRROR_SW  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ quarter share into TAIL
-XPMS MIRROR_SW  ENB   VDD        VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26  ps=2.26  nf=1  $ power-down switch
-XND  VCN        VCN   TAIL       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ body at VSS like the gate's XTN
-XNDP VCN        ENB   VSS        VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ VCN to VSS in power-down
+* gate driver
+XDRV VDD VSS EN ENB VCTRL VCN VCP ring_driver
 
 * ----------------------------------------------------------------------------
 * Power-down and restart
 * ----------------------------------------------------------------------------
-* With EN low TAIL is pulled to VDD, so every ring node drifts high and no
-* device has both voltage and a channel. TAP stays held until TAIL has
-* fallen below about 1.2 V, so stage 3 restarts late and the three stages
-* never move together.
+* With EN low all three inverter outputs are pulled high and the legs are
+* off, so TAIL floats up behind the NMOS and no path conducts. Any state of
+* an odd ring with one output held low joins a high and a low output through
+* two NMOS on the shared TAIL. TAP's pull-up is released only once TAIL has
+* fallen below about 1.2 V, so stages 1 and 2 move first and the ring starts
+* from a single edge on identical stages.
 
-* TAIL pull-up
-XTU  TAIL       EN    VDD        VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
+* pull-ups, identical on the three outputs
+XU1  DRAIN1 EN    VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ holds against leakage only
+XU2  DRAIN2 EN    VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ equal to XU1
+XU3  TAP    HOLD  VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ equal to XU1
 
-* TAP hold, released by level
-XTH  TAP        HOLD  VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ weak, loses to stage 3 once free
-XHU  HOLD       ENB   VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ weak, ratioed against the stack
-XHA  HOLD       TAIL  HOLD_A     VSS sky130_fd_pr__nfet_01v8 w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1  $ three in series, trips near 1.2 V
-XHB  HOLD_A     TAIL  HOLD_B     VSS sky130_fd_pr__nfet_01v8 w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
-XHC  HOLD_B     TAIL  VSS        VSS sky130_fd_pr__nfet_01v8 w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
+* TAP release on TAIL level
+XHU  HOLD   ENB   VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ weak, loses to the stack
+XHE  HOLD   ENB   VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1  $ holds TAP high in power-down
+XHA  HOLD   TAIL  HOLD_A VSS sky130_fd_pr__nfet_01v8     w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1  $ three in series, trips near 1.2 V
+XHB  HOLD_A TAIL  HOLD_B VSS sky130_fd_pr__nfet_01v8     w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
+XHC  HOLD_B TAIL  VSS    VSS sky130_fd_pr__nfet_01v8     w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58  nf=1
 
 .ends ring_core

@@ -3,6 +3,6 @@
 * ============================================================================
 
 .subckt vco_core VDD VSS EN VCTRL VBN VBC BAND0 BAND1 BAND2 TAP
-XRING VDD VSS EN VCTRL TAIL TAP ring_core
-XBANK VSS EN TAIL VBN VBC BAND0 BAND1 BAND2 band_bank
+XRING VDD VSS EN VCTRL VBN VBC TAIL TAP ring_core
+XBANK VSS EN TAIL VBN BAND0 BAND1 BAND2 band_bank
 .ends vco_core

@@ -2,18 +2,552 @@
 RebandRing design notes
 ==========================
 
-Each entry below is a failure met while the first cut was designed, with its
-cause and the fix that was built. Figures are from the schematic with
-estimated wire loads and no mismatch, at typical unless a corner is named.
-Each figure names its run. A development run is a deck or sweep script kept
-outside the repository and run by hand on 2026-12-25 while the block was
-designed. CI does not repeat it, so its figures are a record, not a check.
+These notes record how the voltage-mode ring of milestone 0.2 was sized, the
+failures met on the way with their causes and fixes, and the rows still
+missed. Figures are from the schematic with estimated wire loads. Each figure
+names its run, as listed in section 4 of the README: *trials* and *tables*
+are the design tables, *sign-off run* is ``signoff run`` of the committed
+project, *corner run*, *mismatch run*, *buffer run* and *crossings run* are
+``signoff sim`` runs of the committed blocks, and *development run* is a
+scratch deck or an earlier version of a testbench, run on 2026-12-25. CI
+does not repeat a development run, so its figures are a record, not a
+check.
 
-1. Ring core
+Section 8 keeps the notes of milestone 0.1, whose current-fed tail was
+replaced.
+
+1. Measured law
+===============
+
+1.1 Both ends of coverage
+-------------------------
+
+Coverage asks for band 7 at VCTRL 1.6 V to reach 2.55 GHz at slow_cold and
+for band 0 at 0.2 V to come down to 2.35 GHz at fast_hot. The trial rings of
+the table below were run at both ends with the gate fully off or fully on
+(trials). The top frequency is band 7's tail of 80 legs at slow_cold with the
+gate on, and the fast_hot columns are weak tails of 3, 6 and 12 legs, where
+band 0 must lie.
+
+.. table:: Trial rings, slow_cold top and fast_hot weak tails (trials).
+
+   =============  ===========  =================  ======================  ======================
+   Trial          Top, GHz     Window slow_cold   3 legs: f off, window   6 legs: f off, window
+   =============  ===========  =================  ======================  ======================
+   speed_first    2.801        1.032              2.192, 0.918            3.304, 0.939
+   tune_first     2.336        1.197              2.049, 0.958            2.836, 1.036
+   big_gate       2.322        1.304              1.882, 0.906            2.617, 1.007
+   holders_half   2.520        1.083              1.800, 1.018            2.743, 1.034
+   holders_full   2.350        1.115              1.573, 1.093            2.417, 1.103
+   holders_wide   2.107        1.243              0.971, 1.111            1.570, 1.128
+   =============  ===========  =================  ======================  ======================
+
+The speed-first point (0.6/1.8 um gate, 1 kohm of poly) reaches 2.8 GHz at
+slow_cold, but every weak band at fast_hot falls as the gate turns on. The
+tune-first point (2.3 kohm) rises in the 6 and 12 leg bands, still falls with
+3 legs, and tops out at 2.3 GHz. The conflict of DR-34 is confirmed.
+
+The fall has two causes, both measured. The gate's channel charge appears on
+both nodes as it turns on, and a weak band, whose falling edges are limited by
+the tail's current, slows in proportion. At slow_cold the gate conducts
+poorly near mid-swing, where the next inverter switches. The interstage table
+(tables, interstage.csv) gives the small-signal resistance at half of VDD
+as 1158 ohm at both 0.2 and 1.6 V at slow_cold, so the gate never conducts
+there, against 1158 falling to 670 ohm at a quarter of VDD. Neither
+half of the gate is above threshold between about 0.8 and 1.0 V at 1.62 V and
+-40 C. The gate therefore speeds up strong bands through its large-signal
+conduction only, and r stays near 0.5 at slow_cold.
+
+1.2 Attempt to break the conflict: channel charge holders
+---------------------------------------------------------
+
+Each ring node was given an NMOS gated by VCP and a PMOS gated by VCN, equal
+to the gate's halves, as DR-34 proposed. Their channels vanish as the gate's
+appear, so the total channel charge on a node falls as VCTRL rises. With half
+sized holders the weak bands become flat, and with full-sized holders every
+band at every corner rises with VCTRL (holders_full, windows of
+1.093 to 1.129 at fast_hot). This breaks the tuning half of the
+conflict, and it is built. It costs speed, because the holders add their
+junction and overlap charge when the gate is on: 2.80 GHz became 2.35 GHz at
+slow_cold. The speed half of the conflict stays.
+
+1.3 Sizing
+----------
+
+The ring was then sized on the real cells with holders, the light buffer copy
+and the replica tail (tables, ring_tail.csv and ring_law.csv; ``make sizing``
+prints the plan's quantities against their targets). Larger inverters (N 4.5,
+P 13.5 um) cut the share of the fixed loads, and a 0.98 kohm poly with a
+1.2/3.6 um gate gave the best top at slow_cold whose band 0 still came down to
+2.3 GHz at fast_hot and whose bands overlap at every corner. The corners set
+the sizes as follows.
+
+.. table:: Which corner sets each size.
+
+   ===================  ==========================  ===========================================================
+   Size                 Set at                      By
+   ===================  ==========================  ===========================================================
+   inverters, gate      slow_cold                   top frequency of band 7 at 1.6 V
+   poly, 0.98 kohm      fast_hot and typical        band 0 at 0.2 V below 2.35 GHz, band nearest 2.45 GHz at
+                                                    0.9 V above 2.35 GHz at typical
+   holders              fast_hot                    rising law in band 0
+   unit n = 2, B = 6    slow_cold                   overlap of bands 0 and 1
+   leg 0.6/0.3 um       slow_hot crossing           VBN within VDD at 1.62 V and 85 C
+   XRES in the bias     fast_hot                    band 0 at 0.2 V below 2.35 GHz
+   ===================  ==========================  ===========================================================
+
+The ``make sizing`` print of that run is kept in section 6.
+
+1.4 coverage_high at slow_cold is out of reach
+----------------------------------------------
+
+No design found meets both ends. The bands must reach 2.55 GHz at slow_cold
+and 2.35 GHz at fast_hot, so f(slow_cold, band 7, 1.6 V) over f(fast_hot,
+band 0, 0.2 V) must be at least 1.085. Every sized design that keeps the
+bands overlapping at the three corners gives about 0.8 to 0.9, because a
+fixed setting moves by 1.7 to 1.8 between the two corners while the bands and
+the window together span only about 1.5 at one corner. The three recorded
+attempts, each with the best top at slow_cold that still met band 0 at
+fast_hot and the overlap at every corner:
+
+.. table:: Attempts on coverage_high at slow_cold.
+
+   ======  ==============================================================  ======================  =============================
+   Run     Design                                                          Top at slow_cold, GHz   Source
+   ======  ==============================================================  ======================  =============================
+   1       no holders, gate 0.6/1.8 um, poly 2.3 kohm (tune_first)         2.34, weak bands fall   trials
+                                                                           at fast_hot
+   2       holders, 2.5/7.5 um inverters, 1.5 fF buffer copy, search       1.97                    development run, 48 designs
+           over gate 0.42 to 0.84 um and poly 1 to 2.3 kohm
+   3       holders, 4.5/13.5 um inverters, 5.5 fF buffer copy, search      1.98                    development run, 24 designs
+           over gate and poly
+   4       run 3 built, with drivers, bias and bank                        1.821                   mismatch run
+   ======  ==============================================================  ======================  =============================
+
+The row stays pending with its best figure. Without holders the top reaches
+2.8 GHz, but then the weak bands at fast_hot fall with VCTRL, which fails
+kvco, band_overlap and coverage_low instead. Holders are kept because they
+lose one row where the alternative loses three.
+
+2. Ring core
 ============
 
-1.1 VCTRL barely moves the frequency at a fixed tail current
-------------------------------------------------------------
+2.1 Gate driver
+---------------
+
+The first driver used 96 um PMOS mirrors. At a control current of a few
+microamps their gate node charged in tens of nanoseconds, and a VCTRL step
+from 0.2 to 0.6 V took 40 ns to settle (tables, a ring_law run that failed
+its settling check). Fix: 32 um mirrors. A mirror left with no current below
+the transconductor's threshold then turned off in weak inversion, and VCP
+crept up for more than 50 ns after VCTRL fell from 1.6 to 0.2 V (development
+run), which failed the tuning testbench's settling check. Fix: a trickle of a
+few microamps through eight long devices in series, which lifts VCN at
+0.2 V to 0.1 to 0.3 V, where the gate does not yet conduct.
+
+The transconductor starts at its threshold, about 0.45 V, and runs out of
+headroom near 1.2 V, so the law is flat from 0.2 to 0.45 V and VCN ends
+about 0.15 V below VDD, short of the 0.1 V that RebandRing architecture
+(section 3) asks. The gate therefore does not start to conduct at 0.2 V. A
+complementary input pair would cover the whole range. It was not built,
+because kvco is met with margin and coverage is not set by the window.
+
+2.2 Power-down state
+--------------------
+
+The asymmetric state of the architecture (stage 1's output pulled low, TAP
+held high, TAIL released) conducts. Stage 1's NMOS, gated by TAP, and stage
+3's NMOS, gated by stage 2's high output, join the low and the high node
+through the shared TAIL. In an odd ring with a shared tail every state with
+one output held low does this. Fix: all three outputs are pulled high by
+identical devices, TAIL floats up behind the NMOS and no path conducts. TAP's
+pull-up is released only once TAIL has fallen below about 1.2 V, so stages 1
+and 2 move first and the ring starts from one edge. start_up and wake_up
+cover it at every corner.
+
+2.3 Mirror leakage in power-down
+--------------------------------
+
+The driver's low-threshold PMOS mirrors leaked 19 uA at fast_hot with their
+sources on VDD (development run of the powerdown testbench). Fix: a 64/0.18
+um switch cuts their common source, 0.125 uA after the fix.
+
+2.4 Buffer copies
+-----------------
+
+signoff requires every cell to hold the subcircuits it uses, so ring_core
+cannot instantiate the buffer's input network from output_buffer.spice. The
+dummies are a device-for-device copy (ring_dummy), and tests/test_cells.py
+fails when the two differ.
+
+3. Band bank and bias
+=====================
+
+3.1 Legs leaked through the band switches
+-----------------------------------------
+
+With a band pin high in power-down the band switches stay on, TAIL floats up
+and legs at VBN = 0 with L = 0.3 um leak. The macro drew 19 uA at fast_hot
+(development run of the powerdown testbench). Fix: every leg has a second
+switch on EN, and the replica and the detector have the same pair, so the
+units still match the replica.
+
+3.2 Leg device
+--------------
+
+The 0.7/0.5 um leg of the first cut needs a VGS above VDD to carry 20 uA at
+0.1 V at slow_hot (ss, 1.62 V, 85 C). Fix: 0.6/0.3 um, VBN 1.42 V there.
+
+3.3 Conductance follows the poly, not IBIAS
+-------------------------------------------
+
+VBC is a cascode diode over a poly resistor, so the replica drain sits at
+IBIAS times XRES and the leg conductance follows 1/XRES: the drain is
+0.105 V at fast_hot and 0.130 V at slow_cold (corner run, mirror). At
+fast_hot the low resistor corner made the legs 6% stronger, and band 0 rose
+to 2.44 GHz (development run). XRES was lengthened from 44 to 50 um, which
+brought band 0 to 2.324 GHz there (mismatch run).
+
+3.4 Bias mirror
+---------------
+
+The first bias mirror took VBN from a flipped voltage follower, because a
+PMOS source into VBN had too little headroom with the 0.7/0.5 um leg. Its
+integrating node overshot VBN by 34 to 157 mV. With the lower VBN of the
+0.6/0.3 um leg the plain form of the architecture works: VBN on the cascode
+drain, fed by a self-cascoded PMOS copy of IBIAS. The kick compares a leg
+against a poly reference under cascodes on VBC and fades out on level, so it
+ends below the final VBN with no overshoot (corner run, mirror).
+Other failures met there: an on/off kick always overshot by its comparator
+delay, a detector that needed the mirror settled read low while VBC rose,
+switching the detector off dipped VBC by 16 to 46 mV until its cascodes were
+isolated first, and low-threshold kick devices leaked so the kick never ended
+at fast_hot.
+
+3.5 Mismatch of the bias
+------------------------
+
+Every unit takes its gate voltage from one replica loop, so a mismatch there
+moves every band together. In the mirror testbench with five fixed-seed
+samples at typical (development run), the current of the base legs spreads
+by 6% sigma, the replica drain by 13 mV sigma about 0.12 V, and the bench's
+own IBIAS mirror by 2.7%. Overlap holds because the bands move together, but
+band 0 at 0.2 V at fast_hot, the setting that the tail limits most, spreads
+by 4% sigma (mismatch run), and coverage_low has only 1.2% of margin there.
+Section 6.2 gives the attempts.
+
+4. Output buffer
+================
+
+4.1 Input load above 1.5 fF
+---------------------------
+
+The input network presents 4.40 fF at slow_cold, 4.24 fF at typical and
+3.85 fF at fast_hot (buffer run), against the 1.5 fF that DR-33 asks. Three
+attempts were made (development runs of benches/buffer.sp).
+A generic poly feedback line loads GATE like a transmission line, about
+84 uS and 5.5 fF at 2.45 GHz whatever its length, which gave 6.1 fF. A
+res_high_po line and a first stage of minimum low-threshold devices gave
+4.4 fF. A replica bias, an NMOS-only input and a line from the first stage's
+output were lighter but lost the duty at slow_cold. The floor is set by the
+smallest MIM the kit's generator draws (2 x 2 um, 11 fF at slow_cold), the
+bottom-plate and wire estimates (0.9 fF alone) and one minimum inverter
+(1.8 fF with an ideal bias). The copies cost the ring about 8% of its speed
+at slow_cold, which section 1.4 includes. The figure stays in
+signoff/pending. The feedback time constant is 1.12 ns at slow_cold with the
+resistors high (buffer run), within the 3 ns that DR-20 allows.
+
+4.2 Other buffer failures
+-------------------------
+
+Feedback from the first inverter's output left that stage a gain near 1, so a
+separate bias finger drives the line. Standard devices at their threshold
+carry 0.33 uA at slow_cold, so the small-signal stages are low-threshold. A
+feedback switch at mid-rail measured 3.7 Mohm at slow_cold, so footers and
+pull-ups gate power-down instead. Stages sized by ratio sat 180 mV off
+centre, so each stage is a repeat of the first.
+
+5. Testbenches and measurement
+==============================
+
+5.1 Settling after a step
+-------------------------
+
+The edges and tuning testbenches read windows that were still moving after a
+band change or a VCTRL step (halves differing by 0.10 to 0.22%, development
+run). Causes: the driver's slow recovery from below its threshold (section
+2.1) and the bias settling after the enable edge. Fixes: the trickle, the
+first window moved to 100 ns after enable, and a settle time of 25 ns for
+every step of edges and tuning, and 6 ns for the fine steps.
+
+With 25 ns on every one of its 64 coarse steps the tuning testbench ran for
+more than 20 minutes at typical and fast_hot, and was stopped by its time-out
+(a corner run before this change). The settling of every coarse step was then
+read from the typical and slow_cold records. Taking as settled a window of
+8 ns whose halves agree within 0.05% and whose mean is within 0.1% of the
+step's final frequency, a band change (VCTRL from 1.6 to 0.2 V) needs 12 to
+16 ns, the steps to 0.4 and 0.6 V need up to 10 ns, and the rest 2 to 6 ns.
+The first band after enable needs more, because the bias still moves by
+0.5% for about 30 ns. The coarse steps now wait 20 ns after a band change,
+14 ns below 0.6 V and 10 ns elsewhere, and the first step starts 100 ns
+after enable. This cut the coarse pass from 2.11 to 1.30 us of running.
+
+The fine pass then failed at fast_hot, where the first fine step of band 0,
+read 60 ns after enable, still moved by 0.13% (development run).
+Each fine run now reads its first step 120 ns after enable, as the coarse
+pass does. A shorter wait between fine steps was tried on the records of
+that run: with 4 ns the halves of the slowest window (band 0 at 0.35 V at
+fast_hot) differ by 0.062%, and with 6 ns by 0.029%, so the fine steps keep
+6 ns for margin against the 0.1% limit, and read over 4 ns instead of 5 ns
+(0.056% at most on the same records).
+
+The edges testbench was shortened the same way. Its records (corner run)
+show that every step settles within 16 ns, except the first, band 0 at
+0.2 V, which needs 19 ns at slow_cold. With steps of 28 ns (20 ns of settling
+and an 8 ns window) from 100 ns after enable, the first window of one
+slow_cold sample still moved by 0.104% (development run), because
+the bias is still settling there. The first step now starts 120 ns after
+enable, and every run of the mismatch run settles.
+
+5.3 Time step and accuracy
+--------------------------
+
+The testbenches bound the step by the truncation error with ``trtol=1``.
+The ngspice default of 7 read a ring period at typical 2.5% long against a
+run with a 2 ps step limit, and ``trtol=1`` reads it 0.3% long (development
+run, 20 periods in band 7 at 0.9 V). Every frequency in these notes therefore
+reads about 0.3% low. ``trtol=1`` takes about 75 time points per nanosecond
+of running ring, which sets the CPU time of every testbench.
+
+5.2 Other testbench failures
+----------------------------
+
+A fixed 10 ps step made 1 us of idle power-down cost as much as running, so
+the testbenches use ``trtol=1`` with a 1 ns step limit, except powerdown,
+where 1 ns steps rang on the supply current by 13 uA and it keeps 50 ps.
+``alter`` refuses a staircase of 1,000 numbers, so the fine pass runs once
+per band. The output load inverter of 3.0/1.5 um took 13 fF of gate charge
+per volt, so it is 4.6/2.3 um (20 fF). The measurement code took no span when
+no chain held 2.45 GHz, which voided coverage_low at slow_cold although its
+figure is well defined. It now takes the nearest chain and prints
+``chain_holds_channel``.
+
+6. Corners, mismatch and crossings
+==================================
+
+6.1 Rows at the three corners
+-----------------------------
+
+Section 5 of the README gives every row at typical, slow_cold and fast_hot.
+coverage_high misses at slow_cold (section 1.4). Because no band reaches
+the ISM band there, the tuning testbench prints no kvco at slow_cold, and
+that row stays pending with coverage_high. Kvco is 0.626 GHz/V at typical
+and 0.629 GHz/V at fast_hot (sign-off run), read from 189 and 92 fine steps.
+Every other row is met at the corners where the specification states it.
+
+The tail legs keep VBN minus their threshold minus the TAIL peak at 0.094 V
+at typical, 0.088 V at slow_cold and 0.098 V at fast_hot (sign-off run,
+least over the bands), a little under the 0.1 V that the sizing table asks.
+The legs stay in their linear region, and the shortfall is listed in
+signoff/pending.
+
+6.2 Mismatch
+------------
+
+The mismatch run takes five fixed-seed samples at each corner. The
+worst sample of each row is given below.
+
+.. table:: Worst sample per corner (mismatch run).
+
+   ======================  ===========  ===========  ===========  =========
+   Row                     typical      slow_cold    fast_hot     Limit
+   ======================  ===========  ===========  ===========  =========
+   coverage_low_mismatch   1.865 GHz    1.340 GHz    2.420 GHz    <= 2.35
+   coverage_high_mismatch  2.493 GHz    1.779 GHz    3.231 GHz    >= 2.55
+   band_overlap_mismatch   6.77%        5.69%        7.99%        >= 3
+   ======================  ===========  ===========  ===========  =========
+
+band_overlap_mismatch is met. coverage_high_mismatch misses at slow_cold in
+every sample, as section 1.4 explains, and at typical in two samples, where
+the nominal top has only 0.5% of margin. coverage_low_mismatch misses in
+three samples at fast_hot (up to 2.42 GHz), for the reason of section 3.5.
+Three attempts were recorded on it.
+
+.. table:: Attempts on coverage_low_mismatch at fast_hot.
+
+   ===  ==================================================  ================================================================
+   Run  Change                                              Result
+   ===  ==================================================  ================================================================
+   1    XRES from 44 to 50 um (section 3.3), as built       band 0 at 0.2 V from 2.44 to 2.32 GHz nominal,
+                                                            worst sample 2.42 GHz (mismatch run)
+   2    Replica cascode and VBC diode each of four 2/1 um   replica drain spread unchanged (0.100 to 0.134 V), base leg
+        devices, four times the area, to cut their offset   current spread from 6 to 9% sigma, VBN overshoot of 57 mV at
+                                                            slow_cold (development run, mirror testbench with mismatch),
+                                                            rejected
+   3    XRES 54 um, every band lower                        worst sample 2.357 GHz, 2 of 5 still above 2.35 GHz at fast_hot,
+                                                            and band 7 at typical falls to 2.531 GHz, which misses
+                                                            coverage_high there (development run, edges), rejected
+   ===  ==================================================  ================================================================
+
+
+The row stays pending with its best figure, 2.420 GHz at fast_hot in the
+design as built. It shares the cause of section 1.4: a shift of the bands
+that covers the spread at fast_hot removes the top at typical, and the band
+ratio cannot grow without losing the overlap at slow_cold.
+
+6.3 Crossings
+-------------
+
+Each block's shortest testbenches were run once at the crossings of the
+specification's ranges with ``make crossings`` (crossings run), which runs
+edges, wakeup, powerdown, mirror and buffer at slow_hot (ss, 1.62 V, 85 C,
+passives high), at fast_hot with 1.62 V (passives low), and at slow_cold and
+fast_hot with the passives opposite the transistors. CI does not run it.
+
+The figures are given below.
+
+.. table:: Crossing corners (crossings run).
+
+   ===============================  ============  =============  ===============  ===============
+   Figure                           slow_hot      fast_hot,      slow_cold,       fast_hot,
+                                                  1.62 V         passives low     passives high
+   ===============================  ============  =============  ===============  ===============
+   bands, GHz                       1.28 to 1.78  1.97 to 2.64   1.50 to 2.00     1.89 to 3.01
+   least overlap, %                 8.98          7.17           5.01             4.89
+   wake-up settling, ns             18.8          20.7           19.9             15.1
+   frequency at 0.9 V, GHz          1.682         2.457          1.893            2.455
+   swing, %                         98.5          97.2           98.2             98.5
+   duty, %                          52.9          53.1           49.0             53.4
+   power-down current, uA           0.027         0.102          0.024            0.125
+   VBN, V                           1.224         1.198          1.205            1.094
+   IBIAS pin, V                     0.78          0.73           0.86             0.73
+   buffer input load, fF            4.49          3.84           3.75             4.61
+   buffer bias time constant, ns    1.21          0.85           0.73             1.39
+   ===============================  ============  =============  ===============  ===============
+
+Every block works at every crossing. The failures and what they became:
+
+- The bands reach only 1.78 GHz at slow_hot and 2.00 GHz at slow_cold with
+  the passives low, so coverage_high misses there as at slow_cold. They are
+  the out-of-reach case of section 1.4 and are listed with it.
+- At fast_hot with the passives high, VBC rises 9 mV and VBN 2.4 mV above
+  their final values after the kick, where the other corners show no
+  overshoot. The ring settles in 15.1 ns there, so this is listed as an
+  exception and not mended.
+- The buffer's input load stays above 1.5 fF at every crossing (section 4.1).
+
+7. Sizing print
+===============
+
+The print below is ``make sizing`` on the tables of this milestone (tables).
+
+::
+
+
+   ==============================================================================
+   1. Band bank
+   ==============================================================================
+   base leg B = 6 units, band legs 1, 2 and 4 units, n = 2 leg devices a unit
+   leg devices per band: 12, 14, 16, 18, 20, 22, 24, 26
+
+   ==============================================================================
+   2. Predicted bands, typical (1.8 V, 27 C)
+   ==============================================================================
+   VBN 1.257 V, leg threshold 0.577 V, interstage resistance at 1.6 V over 0.2 V 0.67
+
+   band  legs  f 0.2 V GHz  f 1.6 V GHz  window   step  overlap %     m     k     r  slope /V  Kvco GHz/V  f 0.9 V GHz  TAIL peak V
+   ----  ----  -----------  -----------  ------  -----  ---------  ----  ----  ----  --------  ----------  -----------  -----------
+   0       12        1.879        2.185   1.163  1.039       11.3  1.36  0.38  0.35     0.322       0.625        2.092        0.453
+   1       14        1.952        2.292   1.174  1.035       12.6  1.26  0.41  0.40     0.341       0.689        2.188        0.400
+   2       16        2.020        2.393   1.184  1.021       14.8  1.18  0.44  0.43     0.359       0.752        2.279        0.354
+   3       18        2.063        2.457   1.191  1.019       15.5  1.13  0.46  0.45     0.370       0.793        2.336        0.321
+   4       20        2.103        2.518   1.197  1.012       16.7  1.08  0.48  0.46     0.282       0.610        2.361        0.292
+   5       22        2.129        2.556   1.201  1.011       17.1  1.05  0.49  0.47     0.286       0.627        2.394        0.270
+   6       24        2.153        2.592   1.204  1.010       17.5  1.02  0.50  0.48     0.291       0.644        2.425        0.251
+   7       26        2.175        2.626   1.207                    1.00  0.50  0.49     0.295       0.660        2.454        0.233
+
+   ==============================================================================
+   2. Predicted bands, slow_cold (1.62 V, -40 C)
+   ==============================================================================
+   VBN 1.224 V, leg threshold 0.662 V, interstage resistance at 1.6 V over 0.2 V 0.76
+
+   band  legs  f 0.2 V GHz  f 1.6 V GHz  window   step  overlap %     m     k     r  slope /V  Kvco GHz/V  f 0.9 V GHz  TAIL peak V
+   ----  ----  -----------  -----------  ------  -----  ---------  ----  ----  ----  --------  ----------  -----------  -----------
+   0       12        1.389        1.588   1.143  1.037        9.7  1.33  0.40  0.46     0.278       0.398        1.493        0.339
+   1       14        1.440        1.660   1.152  1.033       10.9  1.24  0.43  0.49     0.294       0.437        1.555        0.300
+   2       16        1.488        1.727   1.161  1.021       12.8  1.16  0.45  0.50     0.308       0.475        1.612        0.266
+   3       18        1.519        1.771   1.166  1.019       13.5  1.12  0.47  0.52     0.318       0.500        1.649        0.241
+   4       20        1.547        1.812   1.172  1.012       14.6  1.07  0.48  0.53     0.245       0.389        1.655        0.218
+   5       22        1.565        1.839   1.175  1.011       15.0  1.05  0.49  0.53     0.249       0.401        1.676        0.202
+   6       24        1.582        1.864   1.178  1.010       15.4  1.02  0.50  0.54     0.253       0.412        1.696        0.188
+   7       26        1.598        1.887   1.181                    1.00  0.50  0.54     0.257       0.422        1.715        0.174
+
+   ==============================================================================
+   2. Predicted bands, fast_hot (1.98 V, 85 C)
+   ==============================================================================
+   VBN 1.260 V, leg threshold 0.503 V, interstage resistance at 1.6 V over 0.2 V 0.59
+
+   band  legs  f 0.2 V GHz  f 1.6 V GHz  window   step  overlap %     m     k     r  slope /V  Kvco GHz/V  f 0.9 V GHz  TAIL peak V
+   ----  ----  -----------  -----------  ------  -----  ---------  ----  ----  ----  --------  ----------  -----------  -----------
+   0       12        2.352        2.737   1.164  1.043       11.0  1.40  0.33  0.26     0.265       0.654        2.668        0.615
+   1       14        2.452        2.888   1.178  1.038       12.6  1.29  0.37  0.32     0.286       0.738        2.810        0.545
+   2       16        2.546        3.033   1.191  1.022       15.3  1.19  0.40  0.36     0.305       0.821        2.945        0.484
+   3       18        2.602        3.122   1.200  1.020       16.2  1.14  0.42  0.39     0.317       0.873        3.028        0.438
+   4       20        2.655        3.206   1.208  1.012       17.6  1.08  0.45  0.41     0.313       0.912        3.079        0.397
+   5       22        2.687        3.257   1.212  1.011       18.1  1.05  0.46  0.42     0.319       0.943        3.125        0.367
+   6       24        2.717        3.305   1.216  1.010       18.5  1.03  0.47  0.43     0.325       0.972        3.169        0.340
+   7       26        2.746        3.351   1.220                    1.00  0.48  0.44     0.330       1.000        3.210        0.315
+
+   ==============================================================================
+   3. Against the frequency plan
+   ==============================================================================
+   quantity                           corner        target          predicted  status
+   ------------------------------  ---------  ------------  -----------------  ------
+   band 7 at 1.6 V                 slow_cold   >= 2.75 GHz          1.887 GHz  missed
+   band 0 at 0.2 V                  fast_hot   <= 2.20 GHz          2.352 GHz  missed
+   driver ratio m, band 0            typical                             1.36
+   k, band 7                         typical                             0.50
+   r, band 7                         typical                             0.49
+   window per band                   typical    1.1 to 1.6     1.163 to 1.207     met
+   step between bands                typical                   1.010 to 1.039
+   overlap of adjacent bands         typical        >= 6 %             11.3 %     met
+   relative slope below 2.55 GHz     typical     <= 0.4 /V           0.370 /V     met
+   Kvco inside 2.35 to 2.55 GHz      typical  0 to 1 GHz/V        0.594 GHz/V     met
+   VBN - Vth - TAIL peak, band 0     typical      >= 0.1 V            0.226 V     met
+   driver ratio m, band 0          slow_cold                             1.33
+   k, band 7                       slow_cold                             0.50
+   r, band 7                       slow_cold                             0.54
+   window per band                 slow_cold    1.1 to 1.6     1.143 to 1.181     met
+   step between bands              slow_cold                   1.010 to 1.037
+   overlap of adjacent bands       slow_cold        >= 6 %              9.7 %     met
+   relative slope below 2.55 GHz   slow_cold     <= 0.4 /V           0.318 /V     met
+   Kvco inside 2.35 to 2.55 GHz    slow_cold  0 to 1 GHz/V            no band  missed
+   VBN - Vth - TAIL peak, band 0   slow_cold      >= 0.1 V            0.223 V     met
+   driver ratio m, band 0           fast_hot          >= 2               1.40  missed
+   k, band 7                        fast_hot                             0.48
+   r, band 7                        fast_hot                             0.44
+   window per band                  fast_hot    1.1 to 1.6     1.164 to 1.220     met
+   step between bands               fast_hot                   1.010 to 1.043
+   overlap of adjacent bands        fast_hot        >= 6 %             11.0 %     met
+   relative slope below 2.55 GHz    fast_hot     <= 0.4 /V           0.305 /V     met
+   Kvco inside 2.35 to 2.55 GHz     fast_hot  0 to 1 GHz/V        0.654 GHz/V     met
+   VBN - Vth - TAIL peak, band 0    fast_hot      >= 0.1 V            0.143 V     met
+   band nearest 2.45 GHz at 0.9 V    typical   band 3 or 4  band 7, 2.454 GHz  missed
+
+   Periods are interpolated in log(legs) from the ring on leg devices at the replica VBN.
+   d is the period with each interstage network bridged by 1 ohm, a the rest at 0.2 V,
+   r the interstage part at 1.6 V over a, m and k are d and a over band 7's d. Between
+   0.2 and 1.6 V each band follows the measured law of the nearest leg count in
+   ring_law.csv, scaled to its own ends.
+
+8. Milestone 0.1
+================
+
+7.1 Ring core
+-------------
+
+7.1.1 VCTRL barely moves the frequency at a fixed tail current
+..............................................................
 
 The reviewed architecture sized the window from f = G_M/(2N·C_G·(1 + G_M·R_V)),
 which holds for a ring on a fixed supply. With a decoupled TAIL fed by
@@ -46,8 +580,8 @@ tuning rows (kvco, coverage and overlap) stay pending with their best figures
 until the ring is reworked. Note that the same law explains DR-6: the band
 current sets the frequency and TAIL follows.
 
-1.2 The ring cannot reach 2.45 GHz with TAIL at 0.25 V or above
------------------------------------------------------------------
+7.1.2 The ring cannot reach 2.45 GHz with TAIL at 0.25 V or above
+.................................................................
 
 With the buffer-input dummies on stages 1 and 2 (about 14.5 fF effective
 each) the three-stage ring topped out at 1.5 to 2.0 GHz with 400 uA in the
@@ -59,8 +593,8 @@ inverter to 5.0/3.0 um, and the base leg raised from three to five units
 (200 to 480 uA). Band 6 then gives 2.435 GHz at 0.9 V with TAIL at 0.177 V
 in the wake-up testbench of the CI run of commit 11beb99, below the 0.25 V that the architecture budgets for the legs (DR-6).
 
-1.3 Gate drivers held the gates fully on
-----------------------------------------
+7.1.3 Gate drivers held the gates fully on
+..........................................
 
 The first driver had a standing current branch (0.42/4 um at EN) feeding the
 PMOS replica. It drew about 25 uA and put VCP at 0.48 V even at VCTRL = 0,
@@ -69,45 +603,45 @@ run of the ring core, VCTRL swept at a fixed TAIL of 0.35 V). Fix: the
 standing branch was removed, and the low-threshold input device with 24 kohm
 of degeneration now moves VCP from 1.22 V at 0.2 V to 0.49 V at 1.6 V.
 
-1.4 Poly resistance formula
----------------------------
+7.1.4 Poly resistance formula
+.............................
 
 The ring comment first gave 0.5 kohm for the 0.35 x 4 um poly. The kit
 model divides by (w - 0.056), not (w + 0.056), and ngspice gives 656 ohm
 (development run of the resistor alone, typical).
 The comment was corrected.
 
-2. Bias mirror and band bank
-============================
+7.2 Bias mirror and band bank
+-----------------------------
 
 Figures in 2.1 to 2.5 are development runs of the mirror testbench with the
 earlier three-unit base leg (``signoff sim`` with a development configuration
 and ``--schematic``). Section 5 gives the same testbench on the committed
 netlist.
 
-2.1 Unit ratio 1.011 to 1.025 with a half-width reference
----------------------------------------------------------
+7.2.1 Unit ratio 1.011 to 1.025 with a half-width reference
+...........................................................
 
 The kit shifts the threshold with drawn width, so a device of width W and
 one of W/2 do not mirror 2:1. Fix: each unit is two copies of the reference
 half-leg, and the ratio is 0.998 to 0.999 at every corner.
 
-2.2 IBIAS starved at slow_cold
-------------------------------
+7.2.2 IBIAS starved at slow_cold
+................................
 
 The bench PMOS mirror (8/2 um) delivered only 9.6 uA at ss, -40 C. Fix:
 bench devices 20/1 um. A standard-threshold cut switch, whose source sits at
 VBN (0.77 V), was then almost off from body effect. Fix: the cut switch is a
 low-threshold device (nfet_01v8_lvt 4/0.5 um).
 
-2.3 Power-down leakage of the kick device
------------------------------------------
+7.2.3 Power-down leakage of the kick device
+...........................................
 
 The kick PMOS at L = 0.15 um leaked about 48 nA/um at fast_hot, giving
 155 nA for the bias mirror. Fix: L = 0.5 um, 38 nA.
 
-2.4 VBN and VBC settling with ringing
--------------------------------------
+7.2.4 VBN and VBC settling with ringing
+.......................................
 
 VBN and VBC took 27 and 33 ns at slow_cold. After the kick, VBC sagged
 because the PMOS mirror gate starts at VDD, and the starved input cascode
@@ -116,15 +650,15 @@ and the VBC branch runs at 30 uA through a 1:3 mirror. Settling is now 16
 and 20 ns at slow_cold. A larger source device (2 x 20/1 um) was tried for
 headroom and reverted, because settling grew to 40 ns.
 
-2.5 Legs slightly low at TAIL 0.25 V
-------------------------------------
+7.2.5 Legs slightly low at TAIL 0.25 V
+......................................
 
 At TAIL = 0.25 V the legs are 1.9% low at fast_hot (0.5% at slow_cold). The
 source runs at gm/ID of 14 to 16. This stands, and is now dominated by the
 lower TAIL of section 1.2.
 
-2.6 VBN ripple above 0.5 mV in the running macro
--------------------------------------------------
+7.2.6 VBN ripple above 0.5 mV in the running macro
+..................................................
 
 In the wake-up testbench of the CI run of commit 11beb99, VBN ripples by
 0.57 mV at typical, 1.40 mV at slow_cold and 0.06 mV at fast_hot over the
@@ -134,59 +668,59 @@ slow_cold the legs sit in triode with TAIL at 0.06 V. It is not fixed yet.
 The wake-up row is still met (30.6 ns at slow_cold), and the testbench
 reports the ripple instead of a settling time.
 
-3. Output buffer
-================
+7.3 Output buffer
+-----------------
 
 Figures are development runs of the buffer block testbench, with TAP
 emulated by a source through 1 kohm.
 
-3.1 Duty 64% and swing 89.6% at typical
----------------------------------------
+7.3.1 Duty 64% and swing 89.6% at typical
+.........................................
 
 The lumped 15 fF estimate of the feedback poly loaded the first inverter's
 output. Fix: the 25 kohm feedback is four strips with the substrate estimate
 spread along it.
 
-3.2 Power-down 246 nA at fast_hot
----------------------------------
+7.3.2 Power-down 246 nA at fast_hot
+...................................
 
 Devices that are off in power-down leak about 30 nA/um at L = 0.15 um at
 ff, 85 C. Fix: those devices use L = 0.18 um, 2.2 nA.
 
-3.3 slow_cold dead after the leakage fix
-----------------------------------------
+7.3.3 slow_cold dead after the leakage fix
+..........................................
 
 The feedback switch at the inverter output saw the full swing, and its
 unequal on-resistance rectified it, moving the bias 0.2 V off the threshold.
 Fix: the switch sits at the middle of the feedback strip.
 
-3.4 Duty 18 to 32% at slow_cold
--------------------------------
+7.3.4 Duty 18 to 32% at slow_cold
+.................................
 
 The first inverter was too weak at ss, 1.62 V, -40 C. Fix: first inverter
 5.0/1.5 um, and P/N ratios set stage by stage. A lighter input network
 (20 fF coupling, 2.5/0.75 um) was tried to unload the ring and failed at
 slow_cold, so it was reverted.
 
-4. Benches
-==========
+7.4 Benches
+-----------
 
-4.1 Band search state lost between runs
----------------------------------------
+7.4.1 Band search state lost between runs
+.........................................
 
 In the wake-up and power benches every ``tran`` opens a new plot, and
 vectors made with ``let`` after a run were not visible to the next command.
 Fix: the search state is kept in the const plot and passed across runs in
 shell variables.
 
-4.2 Runs four times slower than needed
---------------------------------------
+7.4.2 Runs four times slower than needed
+........................................
 
 A 5 ps step bounded the maximum step, so every run kept 200 points per
 period. Fix: 10 ps (50 ps in the power-down bench, which idles).
 
-4.3 Sign-off voided the slow_cold tuning and wake-up figures
-------------------------------------------------------------
+7.4.3 Sign-off voided the slow_cold tuning and wake-up figures
+..............................................................
 
 In the first whole sign-off run (commit 021bede) the measurement code raised
 at slow_cold, so kvco, start_up, wake_up, output_swing and output_duty had no
@@ -198,15 +732,15 @@ in for the gain, with ``kvco_ism_windows`` printed as 0, and the wake-up
 testbench reports ``vbn_ripple_mv`` and gives ``vbn_settle_ns`` only when
 VBN holds 0.5 mV over the final fifth of the record. Both cases have tests.
 
-4.4 Mirror testbench missed the new units
------------------------------------------
+7.4.4 Mirror testbench missed the new units
+...........................................
 
 The five-unit base leg added units 11 and 12, which the mirror testbench did
 not read. Fix: the testbench prints all twelve ratios and takes its minimum
 and maximum over them.
 
-5. Mirror testbench record
-==========================
+7.5 Mirror testbench record
+---------------------------
 
 The mirror testbench holds TAIL at 0.4 V with every band on and prints each
 unit's drain current over twice IBIAS (DR-8). It was run once at each corner

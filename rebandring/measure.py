@@ -13,37 +13,46 @@ import numpy as np
 # ----------------------------------------------------------------------------
 # Limits and windows
 # ----------------------------------------------------------------------------
-BAND_COUNT     = 8
-EDGE_STEPS     = 16
-CHANNEL_HZ     = 2.45e9
-ISM_LOW_HZ     = 2.35e9
-ISM_HIGH_HZ    = 2.55e9
-VCTRL_LOW      = 0.2
-VCTRL_HIGH     = 1.6
-VCTRL_SLACK    = 1e-3
+BAND_COUNT      = 8
+EDGE_STEPS      = 16
+CHANNEL_HZ      = 2.45e9
+ISM_LOW_HZ      = 2.35e9
+ISM_HIGH_HZ     = 2.55e9
+FINE_LOW_HZ     = 2.3e9
+FINE_HIGH_HZ    = 2.6e9
+VCTRL_LOW       = 0.2
+VCTRL_HIGH      = 1.6
+COARSE_SPACING  = 0.2
+FINE_SPACING    = 0.025
+SPACING_SLACK   = 1e-4
+VCTRL_SLACK     = 5e-3
 
-KVCO_WIDTH     = 0.05
-KVCO_STEP      = 0.01
-KVCO_PERIODS   = 4
-RAMP_EDGE      = 5e-9
-RAMP_PERIODS   = 3
-TAIL_PERIODS   = 10
+HYSTERESIS      = 0.2
+SETTLED_SHARE   = 1e-3
+HALF_PERIODS    = 3
+GAP_PERIODS     = 2.0
+MEAN_PERIODS    = 10
+FINAL_SHARE     = 0.2
+FINAL_PERIODS   = 20
+SETTLE_SHARE    = 0.01
+RUN_PERIODS     = 10
+LEVEL_SHARE     = 0.5
+LEVEL_POINTS    = 5
+SWING_LOW       = 0.1
+SWING_HIGH      = 0.9
+POWER_SHARE     = 0.005
+VBN_BAND        = 0.5e-3
+POWER_DOWN      = 1e-6
+WAKE_RECORD     = 600e-9
 
-MEAN_PERIODS   = 10
-FINAL_SHARE    = 0.2
-FINAL_PERIODS  = 20
-SETTLE_SHARE   = 0.01
-STEP_PERIODS   = 8
-SWING_LOW      = 0.1
-SWING_HIGH     = 0.9
-VBN_BAND       = 0.5e-3
+STOP_SLACK      = 1e-12
 
-STOP_SLACK     = 1e-12
-
-TUNING_COLUMNS    = ("out", "vdd", "vctrl", "tail", "kick", "band0", "band1", "band2")
-EDGES_COLUMNS     = ("out", "vdd", "band0", "band1", "band2")
-WAKEUP_COLUMNS    = ("out", "vdd", "tap", "tail", "vbn", "kick", "band0", "band1", "band2")
-POWER_COLUMNS     = ("out", "vdd", "ivdd")
+TUNING_COLUMNS    = ("out", "vdd", "vctrl", "en", "band0", "band1", "band2", "tail", "vbn", "vth", "kick")
+STEP_COLUMNS      = ("pass", "band", "vctrl", "t_read", "t_end")
+EDGES_COLUMNS     = ("out", "vdd", "vctrl", "en", "band0", "band1", "band2")
+WAKEUP_COLUMNS    = ("out", "vdd", "en", "tap", "tail", "vbn", "vbc", "vcn", "vcp", "kick",
+                     "band0", "band1", "band2")
+POWER_COLUMNS     = ("out", "vdd", "ivdd", "vctrl", "band0", "band1", "band2")
 POWERDOWN_COLUMNS = ("vdd", "ivdd", "en")
 
 
@@ -57,6 +66,14 @@ class RecordError(MeasureError):
 
 class DeckError(MeasureError):
     pass
+
+
+class Figures(dict):
+    """Figures in print order, with notes on any figure left out."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.notes = []
 
 
 # ============================================================================
@@ -145,8 +162,8 @@ def is_number(text):
     return True
 
 
-def read_record(path, required, stop, start=0.0):
-    """Columns of an ngspice wrdata record that must span start to stop."""
+def read_table(path, required):
+    """Columns of an ngspice wrdata file, checked for names, shape and values."""
     path = Path(path)
     try:
         handle = path.open()
@@ -160,8 +177,6 @@ def read_record(path, required, stop, start=0.0):
         names = [column_name(word) for word in header.split()]
         if any(is_number(name) for name in names):
             raise RecordError(f"{path}: header line of column names is missing")
-        if names[0] != "time":
-            raise RecordError(f"{path}: first column is {names[0]}, not time")
         missing = [name for name in required if name not in names]
         if missing:
             raise RecordError(f"{path}: missing column {', '.join(missing)}")
@@ -183,8 +198,22 @@ def read_record(path, required, stop, start=0.0):
         row, column = bad[0]
         raise RecordError(f"{path}: {data[row, column]} in column {names[column]} at data row {row + 1}")
 
-    # time axis and extent
-    time = data[:, 0]
+    columns = {}
+    for index, name in enumerate(names):
+        if name in columns and not np.array_equal(columns[name], data[:, index]):
+            raise RecordError(f"{path}: column {name} appears twice with different values")
+        columns.setdefault(name, data[:, index])
+    return columns
+
+
+def read_record(path, required, stop, start=0.0):
+    """Columns of a transient record that must span start to stop."""
+    record = read_table(path, required)
+    path = Path(path)
+    if next(iter(record)) != "time":
+        raise RecordError(f"{path}: first column is {next(iter(record))}, not time")
+
+    time = record["time"]
     backward = np.flatnonzero(np.diff(time) <= 0)
     if backward.size:
         row = backward[0] + 1
@@ -194,8 +223,7 @@ def read_record(path, required, stop, start=0.0):
     if time[-1] < stop - STOP_SLACK:
         raise RecordError(f"{path}: record ends at {time[-1] * 1e9:.6g} ns, "
                           f"before the intended stop at {stop * 1e9:.6g} ns")
-
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return record
 
 
 def half_supply(record):
@@ -217,28 +245,57 @@ def check_band(time, code, start, stop, band, label):
                           f"is expected ({start * 1e9:.6g} to {stop * 1e9:.6g} ns)")
 
 
+def check_level(time, values, start, stop, expected, name, label):
+    level = time_mean(time, values, start, stop)
+    if abs(level - expected) > VCTRL_SLACK:
+        raise RecordError(f"{label}: {name} averages {level:.4g} V where {expected:.4g} V is expected")
+
+
 # ============================================================================
 # Crossings and periods
 # ============================================================================
-def crossings(time, signal, level, rising=True):
-    """Interpolated times where signal passes level (scalar or per sample)."""
+def crossings(time, signal, level, band=0.0, rising=True):
+    """Interpolated times where signal passes level, with hysteresis.
+
+    A crossing counts only once the signal has gone from below level - band
+    to above level + band (or the reverse), and it is placed at the last
+    pass through level before that, so noise on a slow edge adds nothing.
+    """
     offset = np.asarray(signal, dtype=float) - level
+    band = np.broadcast_to(np.asarray(band, dtype=float), offset.shape)
+    side = np.where(offset > band, 1, np.where(offset < -band, -1, 0))
+    visits = np.flatnonzero(side)
+    if visits.size < 2:
+        return np.empty(0)
+    states = side[visits]
+    change = np.flatnonzero(states[1:] != states[:-1]) + 1
+    wanted = 1 if rising else -1
+    arrivals = visits[change[states[change] == wanted]]
+
     above = offset > 0
     if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
+        passes = np.flatnonzero(~above[:-1] & above[1:])
     else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+        passes = np.flatnonzero(above[:-1] & ~above[1:])
+    index = passes[np.searchsorted(passes, arrivals, side="left") - 1]
     before = offset[index]
     after = offset[index + 1]
     return time[index] - before * (time[index + 1] - time[index]) / (after - before)
 
 
-def rising_crossings(time, signal, level):
-    return crossings(time, signal, level, rising=True)
+def rising_crossings(time, signal, level, band=0.0):
+    return crossings(time, signal, level, band, rising=True)
 
 
-def falling_crossings(time, signal, level):
-    return crossings(time, signal, level, rising=False)
+def falling_crossings(time, signal, level, band=0.0):
+    return crossings(time, signal, level, band, rising=False)
+
+
+def output_edges(record):
+    """Rising and falling crossings of OUT at VDD/2, with hysteresis of 20% of VDD."""
+    time, out, vdd = record["time"], record["out"], record["vdd"]
+    level, band = 0.5 * vdd, HYSTERESIS * vdd
+    return rising_crossings(time, out, level, band), falling_crossings(time, out, level, band)
 
 
 def period_frequencies(rising):
@@ -263,6 +320,33 @@ def span_frequency(rising, start, stop, minimum, label="record"):
         raise RecordError(f"{label}: {max(periods, 0)} periods between {start * 1e9:.6g} and "
                           f"{stop * 1e9:.6g} ns, at least {minimum} needed")
     return periods / (inside[-1] - inside[0])
+
+
+def check_running(rising, start, stop, label):
+    """Raise when the output pauses in a span for more than two periods."""
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 3:
+        raise RecordError(f"{label}: output does not swing between {start * 1e9:.6g} and {stop * 1e9:.6g} ns")
+    period = np.median(np.diff(inside))
+    bounds = np.concatenate(([start], inside, [stop]))
+    gaps = np.diff(bounds)
+    worst = int(np.argmax(gaps))
+    if gaps[worst] > GAP_PERIODS * period:
+        raise RecordError(f"{label}: output stops from {bounds[worst] * 1e9:.6g} to {bounds[worst + 1] * 1e9:.6g} ns, "
+                          f"{gaps[worst] / period:.1f} periods")
+
+
+def window_frequency(rising, start, stop, label):
+    """Frequency over a read window whose two halves agree within 0.1%."""
+    middle = 0.5 * (start + stop)
+    first = span_frequency(rising, start, middle, HALF_PERIODS, f"{label}, first half")
+    second = span_frequency(rising, middle, stop, HALF_PERIODS, f"{label}, second half")
+    change = second / first - 1.0
+    if abs(change) > SETTLED_SHARE:
+        raise RecordError(f"{label}: the halves of the read window differ by {100 * change:+.3f}% "
+                          f"({first / 1e9:.6g} and {second / 1e9:.6g} GHz), so it has not settled")
+    check_running(rising, start, stop, label)
+    return span_frequency(rising, start, stop, 2 * HALF_PERIODS, label)
 
 
 def duty_pct(rising, falling, start=-np.inf, stop=np.inf):
@@ -303,9 +387,29 @@ def span_stats(time, values, start, stop):
     return span_values.min(), time_mean(time, values, start, stop), span_values.max()
 
 
-def swing_pct(time, out, vdd, start, stop):
-    _, span_out = span_samples(time, out, start, stop)
-    return 100.0 * (span_out.max() - span_out.min()) / time_mean(time, vdd, start, stop)
+def settled_levels(time, out, rising, falling, start, stop):
+    """Median of OUT over the middle half of every high and every low phase in a span.
+
+    Overshoot right after each edge is left out, so a short swing reads as
+    the levels the output settles to.
+    """
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 2:
+        raise RecordError(f"no whole period between {start * 1e9:.6g} and {stop * 1e9:.6g} ns")
+    following = np.searchsorted(falling, rising[:-1], side="right")
+    if following[-1] >= falling.size or np.any(falling[following] >= rising[1:]):
+        raise RecordError("period without a falling crossing")
+    fall = falling[following]
+
+    offsets = 0.5 * (1.0 - LEVEL_SHARE) + LEVEL_SHARE * np.linspace(0.0, 1.0, LEVEL_POINTS)
+    high_times = rising[:-1, None] + (fall - rising[:-1])[:, None] * offsets
+    low_times = fall[:, None] + (rising[1:] - fall)[:, None] * offsets
+    return np.median(np.interp(high_times, time, out)), np.median(np.interp(low_times, time, out))
+
+
+def swing_pct(time, out, vdd, rising, falling, start, stop):
+    high, low = settled_levels(time, out, rising, falling, start, stop)
+    return 100.0 * (high - low) / time_mean(time, vdd, start, stop)
 
 
 # ============================================================================
@@ -323,7 +427,9 @@ def settle_time(rising, t_enable, t_stop):
     """
     rising = np.asarray(rising, dtype=float)
     rising = rising[(rising > t_enable) & (rising <= t_stop)]
-    final = span_frequency(rising, final_start(t_enable, t_stop), t_stop, FINAL_PERIODS, "final span")
+    start = final_start(t_enable, t_stop)
+    final = span_frequency(rising, start, t_stop, FINAL_PERIODS, "final span")
+    check_running(rising, start, t_stop, "final span")
 
     ends, means = running_mean_frequency(rising)
     outside = np.flatnonzero(np.abs(means / final - 1.0) > SETTLE_SHARE)
@@ -333,9 +439,8 @@ def settle_time(rising, t_enable, t_stop):
     return ends[first] - t_enable, final
 
 
-def start_time(time, out, vdd, t_enable):
+def start_time(time, out, vdd, rising, t_enable):
     """Enable edge to the end of the first output cycle that spans 10% to 90% of VDD."""
-    rising = rising_crossings(time, out, 0.5 * vdd)
     rising = rising[rising > t_enable]
     low = out < SWING_LOW * vdd
     high = out > SWING_HIGH * vdd
@@ -348,7 +453,7 @@ def start_time(time, out, vdd, t_enable):
 
 
 def kick_end(time, kick, vdd, t_enable):
-    rising = rising_crossings(time, kick, 0.5 * vdd)
+    rising = rising_crossings(time, kick, 0.5 * vdd, HYSTERESIS * vdd)
     rising = rising[rising > t_enable]
     if rising.size == 0:
         raise RecordError("the start-up kick never ends")
@@ -369,225 +474,306 @@ def level_settle(time, values, t_enable, final, band, hold_from):
     return time[index] + fraction * (time[index + 1] - time[index]) - t_enable
 
 
-# ============================================================================
-# Tuning gain and band chain
-# ============================================================================
-def window_centres(v_low, v_high, width=KVCO_WIDTH):
-    count = int(round((VCTRL_HIGH - VCTRL_LOW) / KVCO_STEP)) + 1
-    centres = np.round(VCTRL_LOW + KVCO_STEP * np.arange(count), 6)
-    keep = (centres - width / 2 >= v_low - 1e-9) & (centres + width / 2 <= v_high + 1e-9)
-    return centres[keep]
+def check_enable(time, en, vdd, start, stop, high, label):
+    window = (time >= start) & (time <= stop)
+    wrong = (en[window] > 0.5 * vdd[window]) != high
+    if wrong.any():
+        raise RecordError(f"{label}: en is not {'high' if high else 'low'} between "
+                          f"{start * 1e9:.6g} and {stop * 1e9:.6g} ns")
 
 
-def kvco_windows(vctrl, frequency, centres, width=KVCO_WIDTH):
-    """Per VCTRL window: centre, least-squares slope (Hz/V), mean frequency and period count."""
-    rows = []
-    for centre in centres:
-        inside = (vctrl >= centre - width / 2) & (vctrl < centre + width / 2)
-        count = int(inside.sum())
-        slope = mean = np.nan
-        if count >= 1:
-            mean = frequency[inside].mean()
-        if count >= 2:
-            volts = vctrl[inside] - vctrl[inside].mean()
-            spread = np.sum(volts * volts)
-            if spread > 0:
-                slope = np.sum(volts * (frequency[inside] - mean)) / spread
-        rows.append((centre, slope, mean, count))
-    return np.array(rows, dtype=float).reshape(-1, 4)
+# ============================================================================
+# Tuning law and band chain
+# ============================================================================
+def law_pairs(vctrl, frequency):
+    """Adjacent steps of one band, sorted by VCTRL: lower and upper VCTRL,
+    lower and upper frequency, and slope in Hz/V."""
+    order = np.argsort(vctrl)
+    vctrl = np.asarray(vctrl, dtype=float)[order]
+    frequency = np.asarray(frequency, dtype=float)[order]
+    slope = np.diff(frequency) / np.diff(vctrl)
+    return vctrl[:-1], vctrl[1:], frequency[:-1], frequency[1:], slope
+
+
+def touches(f_one, f_two, low, high):
+    """Pairs whose frequency span reaches into low to high."""
+    return (np.maximum(f_one, f_two) >= low) & (np.minimum(f_one, f_two) <= high)
+
+
+def check_spacing(band, vctrl, frequency):
+    """Raise unless steps span 0.2 to 1.6 V, at most 0.2 V apart and at most
+    25 mV apart wherever the band lies in 2.3 to 2.6 GHz."""
+    v_one, v_two, f_one, f_two, _ = law_pairs(vctrl, frequency)
+    ends = (np.min(vctrl), np.max(vctrl))
+    if abs(ends[0] - VCTRL_LOW) > SPACING_SLACK or abs(ends[1] - VCTRL_HIGH) > SPACING_SLACK:
+        raise RecordError(f"band {band}: steps run from {ends[0]:.4g} to {ends[1]:.4g} V, "
+                          f"not {VCTRL_LOW} to {VCTRL_HIGH} V")
+    spacing = v_two - v_one
+    if np.any(spacing < SPACING_SLACK):
+        index = int(np.argmin(spacing))
+        raise RecordError(f"band {band}: two steps at {v_one[index]:.4g} V")
+    near = touches(f_one, f_two, FINE_LOW_HZ, FINE_HIGH_HZ)
+    allowed = np.where(near, FINE_SPACING, COARSE_SPACING) + SPACING_SLACK
+    wide = np.flatnonzero(spacing > allowed)
+    if wide.size:
+        index = wide[0]
+        raise RecordError(f"band {band}: steps at {v_one[index]:.4g} and {v_two[index]:.4g} V are "
+                          f"{spacing[index] * 1e3:.0f} mV apart at {f_one[index] / 1e9:.4g} to "
+                          f"{f_two[index] / 1e9:.4g} GHz, where at most {allowed[index] * 1e3:.0f} mV is allowed")
 
 
 def band_chain(f_low, f_high):
-    """Span of the run of overlapping bands around 2.45 GHz, and the least overlap."""
+    """Bands sorted by frequency, the overlap at every joint and the chain that holds 2.45 GHz.
+
+    A joint is where the next band by lower end starts, and its overlap is
+    measured against the highest frequency any band below it reaches, as a
+    share of the frequency where they meet; a gap gives a negative overlap.
+    """
     bottom = np.minimum(f_low, f_high)
     top = np.maximum(f_low, f_high)
-    middle = 0.5 * (top[:-1] + bottom[1:])
-    overlaps = 100.0 * (top[:-1] - bottom[1:]) / middle
-    linked = top[:-1] >= bottom[1:]
+    order = np.lexsort((top, bottom))
 
-    runs = []
-    first = 0
-    for band in range(len(linked)):
-        if not linked[band]:
-            runs.append(range(first, band + 1))
-            first = band + 1
-    runs.append(range(first, len(bottom)))
+    joints = []
+    chains = [[order[0]]]
+    reach = top[order[0]]
+    below = order[0]
+    for band in order[1:]:
+        meet = min(reach, top[band])
+        overlap = 100.0 * (meet - bottom[band]) / (0.5 * (meet + bottom[band]))
+        joints.append((int(below), int(band), overlap))
+        if overlap < 0:
+            chains.append([])
+        chains[-1].append(band)
+        if top[band] >= reach:
+            reach, below = top[band], band
 
-    holding = [run for run in runs if any(bottom[k] <= CHANNEL_HZ <= top[k] for k in run)]
-    if holding:
-        chain = max(holding, key=lambda run: top[list(run)].max() - bottom[list(run)].min())
-    else:
-        distance = np.maximum(bottom - CHANNEL_HZ, CHANNEL_HZ - top)
-        nearest = int(np.argmin(distance))
-        chain = next(run for run in runs if nearest in run)
-
-    bands = list(chain)
+    # Where no chain holds the channel the nearest one is taken, so the end
+    # that misses reads as a miss and the other end keeps its true figure.
+    distance = [max(bottom[chain].min() - CHANNEL_HZ, CHANNEL_HZ - top[chain].max(), 0.0)
+                for chain in chains]
+    chain = chains[int(np.argmin(distance))]
     return {
-        "span_low": bottom[bands].min(),
-        "span_high": top[bands].max(),
-        "overlap_min": overlaps.min(),
-        "overlaps": overlaps,
-        "chain": (bands[0], bands[-1]),
+        "order": [int(band) for band in order],
+        "joints": joints,
+        "overlap_min": min(overlap for _, _, overlap in joints),
+        "chain": sorted(int(band) for band in chain),
+        "holds_channel": min(distance) == 0.0,
+        "span_low": bottom[chain].min(),
+        "span_high": top[chain].max(),
     }
 
 
 # ============================================================================
-# Benches
+# Tuning bench
 # ============================================================================
-def measure_tuning(deck, directory):
-    names = ("t_enable", "t_first", "t_hold", "t_ramp", "t_back", "v_lo", "v_hi", "t_stop")
-    t_enable, t_first, t_hold, t_ramp, t_back, v_lo, v_hi, t_stop = require(read_deck(deck), names, deck)
-    segment = t_hold + t_ramp + t_back
-    if t_stop < t_first + BAND_COUNT * segment - STOP_SLACK:
-        raise DeckError(f"{deck}: t_stop ends before the band {BAND_COUNT - 1} segment does")
+def tuning_steps(deck, directory):
+    """Step table of a tuning run, checked against the deck's coarse staircase."""
+    params = read_deck(deck)
+    v_lo, v_hi, v_coarse, v_fine = require(params, ("v_lo", "v_hi", "v_coarse", "v_fine"), deck)
+    if abs(v_lo - VCTRL_LOW) > SPACING_SLACK or abs(v_hi - VCTRL_HIGH) > SPACING_SLACK:
+        raise DeckError(f"{deck}: v_lo and v_hi must be {VCTRL_LOW} and {VCTRL_HIGH} V")
+    if v_coarse > COARSE_SPACING + SPACING_SLACK or v_fine > FINE_SPACING + SPACING_SLACK:
+        raise DeckError(f"{deck}: v_coarse and v_fine must be at most {COARSE_SPACING} V and {FINE_SPACING} V")
 
-    record = read_record(Path(directory) / "tuning.txt", TUNING_COLUMNS, t_stop, t_enable)
-    time = record["time"]
-    level = half_supply(record)
-    rising = rising_crossings(time, record["out"], level)
-    midpoints, frequency = period_frequencies(rising)
-    vctrl = np.interp(midpoints, time, record["vctrl"])
-    code = band_code(record)
-    centres = window_centres(v_lo, v_hi)
+    table = read_table(Path(directory) / "tuning_steps.txt", STEP_COLUMNS)
+    steps = np.column_stack([table[name] for name in STEP_COLUMNS])
+    if np.any(steps[:, 4] <= steps[:, 3]):
+        raise RecordError("tuning_steps.txt: a read window ends before it starts")
+    if not np.all(np.isin(steps[:, 0], (0, 1))) or not np.all(np.isin(steps[:, 1], np.arange(BAND_COUNT))):
+        raise RecordError("tuning_steps.txt: pass or band out of range")
 
-    band_figures = {}
-    counted_slopes = []
-    nearest = []
+    levels = v_lo + v_coarse * np.arange(int(round((v_hi - v_lo) / v_coarse)) + 1)
     for band in range(BAND_COUNT):
-        ramp_start = t_first + band * segment + t_hold
-        ramp_stop = ramp_start + t_ramp
-        label = f"band {band} ramp"
-        check_band(time, code, ramp_start, ramp_stop, band, label)
+        coarse = steps[(steps[:, 0] == 0) & (steps[:, 1] == band), 2]
+        found = [np.any(np.abs(coarse - level) < SPACING_SLACK) for level in levels]
+        if not all(found):
+            missing = levels[np.logical_not(found)][0]
+            raise RecordError(f"tuning_steps.txt: band {band} lacks its coarse step at {missing:.4g} V")
+    return steps
 
-        # gain windows
-        on_ramp = (midpoints >= ramp_start) & (midpoints <= ramp_stop)
-        windows = kvco_windows(vctrl[on_ramp], frequency[on_ramp], centres)
-        centre, slope, mean, count = windows.T
-        in_ism = (mean >= ISM_LOW_HZ) & (mean <= ISM_HIGH_HZ)
-        short = in_ism & (count < KVCO_PERIODS)
-        if short.any():
-            raise RecordError(f"{label}: {int(count[short][0])} periods in the Kvco window at "
-                              f"{centre[short][0]:.3g} V, at least {KVCO_PERIODS} needed")
-        fitted = (count >= KVCO_PERIODS) & np.isfinite(slope)
-        if not fitted.any():
-            raise RecordError(f"{label}: no Kvco window holds {KVCO_PERIODS} periods")
-        counted = fitted & in_ism
 
-        figures = {}
-        if counted.any():
-            figures[f"kvco_b{band}_ghz_per_v"] = slope[counted].max() / 1e9
-            counted_slopes.append(slope[counted].max())
-        steepest = np.flatnonzero(fitted)[np.argmax(slope[fitted])]
-        figures[f"kvco_peak_vctrl_b{band}"] = centre[steepest]
-        distance = np.maximum(ISM_LOW_HZ - mean[fitted], mean[fitted] - ISM_HIGH_HZ).clip(min=0).min()
-        nearest.append((distance, slope[steepest]))
+def step_reading(record, rising, band, vctrl, t_read, t_end, label):
+    time = record["time"]
+    check_band(time, band_code(record), t_read, t_end, band, label)
+    check_level(time, record["vctrl"], t_read, t_end, vctrl, "vctrl", label)
+    frequency = window_frequency(rising, t_read, t_end, label)
+    _, _, tail_peak = span_stats(time, record["tail"], t_read, t_end)
+    return (frequency, tail_peak, time_mean(time, record["vbn"], t_read, t_end),
+            time_mean(time, record["vth"], t_read, t_end))
 
-        # ramp ends
-        figures[f"f_low_b{band}_ghz"] = span_frequency(
-            rising, ramp_start, ramp_start + RAMP_EDGE, RAMP_PERIODS, f"{label} start") / 1e9
-        figures[f"f_high_b{band}_ghz"] = span_frequency(
-            rising, ramp_stop - RAMP_EDGE, ramp_stop, RAMP_PERIODS, f"{label} end") / 1e9
 
-        # tail over the last ten periods
-        ramp_rising = rising[(rising >= ramp_start) & (rising <= ramp_stop)]
-        if ramp_rising.size <= TAIL_PERIODS:
-            raise RecordError(f"{label}: fewer than {TAIL_PERIODS} periods")
-        low, mean_tail, high = span_stats(time, record["tail"], ramp_rising[-TAIL_PERIODS - 1], ramp_rising[-1])
-        figures[f"tail_min_b{band}"] = low
-        figures[f"tail_mean_b{band}"] = mean_tail
-        figures[f"tail_max_b{band}"] = high
-        band_figures.update(figures)
+def measure_tuning(deck, directory):
+    (t_enable,) = require(read_deck(deck), ("t_enable",), deck)
+    if t_enable < POWER_DOWN - STOP_SLACK:
+        raise DeckError(f"{deck}: t_enable leaves less than 1 us of power-down")
+    steps = tuning_steps(deck, directory)
 
-    # When no band reaches 2.35 to 2.55 GHz the row has no window of its own,
-    # so the steepest slope of the band that comes nearest stands in for it.
-    # kvco_ism_windows says which case was taken.
-    if counted_slopes:
-        kvco_max = max(counted_slopes)
+    # records, one coarse and one per band with fine steps
+    sources = {(0, None): Path(directory) / "tuning_coarse.txt"}
+    for band in np.unique(steps[steps[:, 0] == 1, 1]).astype(int):
+        sources[(1, band)] = Path(directory) / f"tuning_fine_b{band}.txt"
+
+    readings = []
+    figures = Figures()
+    for (pass_id, band), path in sources.items():
+        rows = steps[(steps[:, 0] == pass_id) & ((steps[:, 1] == band) if band is not None else True)]
+        record = read_record(path, TUNING_COLUMNS, rows[:, 4].max())
+        rising, _ = output_edges(record)
+        if pass_id == 0:
+            time, vdd = record["time"], record["vdd"]
+            check_enable(time, record["en"], vdd, 1e-9, t_enable - 1e-9, False, "power-down")
+            check_enable(time, record["en"], vdd, t_enable + 1e-9, time[-1], True, "coarse pass")
+            figures["start_ns"] = start_time(time, record["out"], vdd, rising, t_enable) * 1e9
+            figures["kick_end_ns"] = kick_end(time, record["kick"], vdd, t_enable) * 1e9
+        for _, step_band, vctrl, t_read, t_end in rows:
+            label = f"band {int(step_band)} {'fine' if pass_id else 'coarse'} step at {vctrl:.4g} V"
+            readings.append((pass_id, int(step_band), vctrl,
+                             *step_reading(record, rising, int(step_band), vctrl, t_read, t_end, label)))
+    readings = np.array(readings)
+
+    # law of each band, fine steps in place of coarse ones where both exist
+    counted_slopes = []
+    falling = []
+    band_figures = {}
+    margins = []
+    for band in range(BAND_COUNT):
+        rows = readings[readings[:, 1] == band]
+        fine = rows[rows[:, 0] == 1]
+        if fine.size:
+            low, high = fine[:, 2].min() - SPACING_SLACK, fine[:, 2].max() + SPACING_SLACK
+            outside = (rows[:, 0] == 0) & ((rows[:, 2] < low) | (rows[:, 2] > high))
+            rows = np.concatenate((rows[outside], fine))
+        rows = rows[np.argsort(rows[:, 2])]
+        vctrl, frequency = rows[:, 2], rows[:, 3]
+        check_spacing(band, vctrl, frequency)
+
+        v_one, v_two, f_one, f_two, slope = law_pairs(vctrl, frequency)
+        counted = touches(f_one, f_two, ISM_LOW_HZ, ISM_HIGH_HZ)
+        counted_slopes.extend(slope[counted])
+        falling.extend((band, 0.5 * (v_one[k] + v_two[k]), slope[k])
+                       for k in np.flatnonzero(counted & (slope < 0)))
+
+        steepest = int(np.argmax(slope))
+        peak = int(np.argmax(rows[:, 4]))
+        margin = rows[peak, 5] - rows[peak, 6] - rows[peak, 4]
+        margins.append(margin)
+        band_figures.update({
+            f"kvco_peak_b{band}_ghz_per_v": slope[steepest] / 1e9,
+            f"kvco_peak_vctrl_b{band}":     0.5 * (v_one[steepest] + v_two[steepest]),
+            f"f_low_b{band}_ghz":           frequency[0] / 1e9,
+            f"f_high_b{band}_ghz":          frequency[-1] / 1e9,
+            f"tail_peak_b{band}":           rows[peak, 4],
+            f"vbn_b{band}":                 rows[peak, 5],
+            f"vbn_minus_vth_minus_tail_b{band}": margin,
+        })
+
+    # A falling law or no band in the ISM band leaves the row without a figure.
+    result = Figures()
+    if falling:
+        band, vctrl, slope = min(falling, key=lambda item: item[2])
+        result.notes.append(f"the law falls inside 2.35 to 2.55 GHz in {len(falling)} step pairs, steepest in "
+                            f"band {band} at {vctrl:.4g} V ({slope / 1e9:.3g} GHz/V), so kvco_max_ghz_per_v "
+                            "is left out")
+    elif not counted_slopes:
+        result.notes.append("no band lies between 2.35 and 2.55 GHz, so kvco_max_ghz_per_v is left out")
     else:
-        kvco_max = min(nearest, key=lambda item: item[0])[1]
-
-    result = {
-        "kvco_max_ghz_per_v": kvco_max / 1e9,
-        "kvco_ism_windows": len(counted_slopes),
-        "start_ns": start_time(time, record["out"], record["vdd"], t_enable) * 1e9,
-        "kick_end_ns": kick_end(time, record["kick"], record["vdd"], t_enable) * 1e9,
-    }
+        result["kvco_max_ghz_per_v"] = max(counted_slopes) / 1e9
+    result["kvco_ism_windows"] = len(counted_slopes)
+    result["kvco_falling_windows"] = len(falling)
+    result["kvco_fine_steps"] = int(np.sum(readings[:, 0] == 1))
+    result.update(figures)
+    result["vth_leg"] = readings[:, 6].mean()
+    result["vbn_minus_vth_minus_tail_min"] = min(margins)
     result.update(band_figures)
     return result
 
 
+# ============================================================================
+# Other benches
+# ============================================================================
 def measure_edges(deck, directory):
-    names = ("t_enable", "t_first", "t_step", "t_window", "v_lo", "v_hi", "t_stop")
-    t_enable, t_first, t_step, t_window, v_lo, v_hi, t_stop = require(read_deck(deck), names, deck)
-    if t_window > t_step:
-        raise DeckError(f"{deck}: t_window is longer than t_step")
+    names = ("t_enable", "t_first", "t_step", "t_settle", "v_lo", "v_hi", "t_stop")
+    t_enable, t_first, t_step, t_settle, v_lo, v_hi, t_stop = require(read_deck(deck), names, deck)
+    if t_settle >= t_step:
+        raise DeckError(f"{deck}: t_settle leaves no read window in t_step")
     if t_stop < t_first + EDGE_STEPS * t_step - STOP_SLACK:
         raise DeckError(f"{deck}: t_stop ends before step {EDGE_STEPS - 1} does")
 
     # Coverage is defined at exactly 0.2 and 1.6 V, and a wider pair would overstate it.
-    if abs(v_lo - VCTRL_LOW) > VCTRL_SLACK or abs(v_hi - VCTRL_HIGH) > VCTRL_SLACK:
+    if abs(v_lo - VCTRL_LOW) > SPACING_SLACK or abs(v_hi - VCTRL_HIGH) > SPACING_SLACK:
         raise DeckError(f"{deck}: v_lo and v_hi must be {VCTRL_LOW} and {VCTRL_HIGH} V")
 
-    record = read_record(Path(directory) / "edges.txt", EDGES_COLUMNS, t_stop, t_enable)
+    record = read_record(Path(directory) / "edges.txt", EDGES_COLUMNS, t_stop)
     time = record["time"]
-    rising = rising_crossings(time, record["out"], half_supply(record))
+    rising, _ = output_edges(record)
     code = band_code(record)
+    check_enable(time, record["en"], record["vdd"], t_enable + 1e-9, t_stop, True, "edges")
 
     f_low = np.zeros(BAND_COUNT)
     f_high = np.zeros(BAND_COUNT)
     for step in range(EDGE_STEPS):
         band = step // 2
+        start = t_first + step * t_step + t_settle
         stop = t_first + (step + 1) * t_step
-        start = stop - t_window
-        label = f"step {step} (band {band} at {'1.6' if step % 2 else '0.2'} V)"
+        vctrl = v_hi if step % 2 else v_lo
+        label = f"step {step} (band {band} at {vctrl:.4g} V)"
         check_band(time, code, start, stop, band, label)
-        frequency = span_frequency(rising, start, stop, STEP_PERIODS, label)
+        check_level(time, record["vctrl"], start, stop, vctrl, "vctrl", label)
+        frequency = window_frequency(rising, start, stop, label)
         if step % 2:
             f_high[band] = frequency
         else:
             f_low[band] = frequency
 
     chain = band_chain(f_low, f_high)
-    result = {
-        "span_low_ghz": chain["span_low"] / 1e9,
-        "span_high_ghz": chain["span_high"] / 1e9,
-        "overlap_min_pct": chain["overlap_min"],
-    }
+    result = Figures()
+    if not chain["holds_channel"]:
+        result.notes.append("no chain of overlapping bands holds 2.45 GHz, so the span is that "
+                            "of the nearest chain")
+    result["span_low_ghz"] = chain["span_low"] / 1e9
+    result["span_high_ghz"] = chain["span_high"] / 1e9
+    result["overlap_min_pct"] = chain["overlap_min"]
+    result["chain_bands"] = len(chain["chain"])
+    result["chain_holds_channel"] = int(chain["holds_channel"])
     for band in range(BAND_COUNT):
         result[f"f_low_b{band}_ghz"] = f_low[band] / 1e9
         result[f"f_high_b{band}_ghz"] = f_high[band] / 1e9
-    for band, overlap in enumerate(chain["overlaps"]):
-        result[f"overlap_b{band}_pct"] = overlap
+    for below, above, overlap in chain["joints"]:
+        result[f"overlap_b{below}_b{above}_pct"] = overlap
     return result
 
 
 def measure_wakeup(deck, directory):
-    t_enable, t_stop = require(read_deck(deck), ("t_enable", "t_stop"), deck)
-    record = read_record(Path(directory) / "wakeup.txt", WAKEUP_COLUMNS, t_stop, t_enable)
+    names = ("t_run", "t_off", "t_enable", "t_stop")
+    t_run, t_off, t_enable, t_stop = require(read_deck(deck), names, deck)
+    if not t_run < t_off < t_enable < t_stop:
+        raise DeckError(f"{deck}: t_run, t_off, t_enable and t_stop must follow in that order")
+    if t_enable - t_off < POWER_DOWN - STOP_SLACK or t_stop - t_enable < WAKE_RECORD - STOP_SLACK:
+        raise DeckError(f"{deck}: the schedule needs 1 us of power-down and 600 ns of record after t_enable")
+
+    record = read_record(Path(directory) / "wakeup.txt", WAKEUP_COLUMNS, t_stop)
     time = record["time"]
     vdd = record["vdd"]
     out = record["out"]
-    rising = rising_crossings(time, out, 0.5 * vdd)
-    falling = falling_crossings(time, out, 0.5 * vdd)
+    rising, falling = output_edges(record)
     start = final_start(t_enable, t_stop)
 
+    # running, then power-down, then the enable edge
+    check_enable(time, record["en"], vdd, t_off + 1e-9, t_enable - 1e-9, False, "power-down")
+    check_enable(time, record["en"], vdd, t_enable + 1e-9, t_stop, True, "wake-up")
+    span_frequency(rising, t_run, t_off, RUN_PERIODS, "run before power-down")
+
     settle, final = settle_time(rising, t_enable, t_stop)
-    found = np.unique(band_code(record)[(time >= start) & (time <= t_stop)])
+    found = np.unique(band_code(record)[(time >= t_run) & (time <= t_stop)])
     if found.size != 1:
-        raise RecordError(f"band code changes over the final span ({', '.join(map(str, found))})")
+        raise RecordError(f"band code changes during the record ({', '.join(map(str, found))})")
     tap_min, _, tap_max = span_stats(time, record["tap"], start, t_stop)
     tail_min, tail_mean, tail_max = span_stats(time, record["tail"], start, t_stop)
-    # VBN settling is a diagnostic, so a bias that never holds 0.5 mV is
-    # reported by its ripple instead of voiding the wake-up figures
-    vbn_final = time_mean(time, record["vbn"], start, t_stop)
-    final_span = (time >= start) & (time <= t_stop)
-    vbn_ripple = np.abs(record["vbn"][final_span] - vbn_final).max()
-    vbn_settle = level_settle(time, record["vbn"], t_enable, vbn_final, VBN_BAND, start)
 
-    figures = {
+    figures = Figures({
         "settle_ns": settle * 1e9,
         "final_ghz": final / 1e9,
-        "swing_pct": swing_pct(time, out, vdd, start, t_stop),
+        "swing_pct": swing_pct(time, out, vdd, rising, falling, start, t_stop),
         "duty_pct": duty_pct(rising, falling, start, t_stop),
         "band": int(found[0]),
         "tap_min": tap_min,
@@ -596,8 +782,15 @@ def measure_wakeup(deck, directory):
         "tail_mean": tail_mean,
         "tail_max": tail_max,
         "kick_end_ns": kick_end(time, record["kick"], vdd, t_enable) * 1e9,
-        "vbn_ripple_mv": vbn_ripple * 1e3,
-    }
+    })
+    for name in ("vbn", "vbc", "vcn", "vcp"):
+        low, _, high = span_stats(time, record[name], start, t_stop)
+        figures[f"{name}_ripple_mv"] = (high - low) * 1e3
+
+    # VBN settling is a diagnostic, so a bias that never holds 0.5 mV is
+    # reported by its ripple instead of voiding the wake-up figures
+    vbn_final = time_mean(time, record["vbn"], start, t_stop)
+    vbn_settle = level_settle(time, record["vbn"], t_enable, vbn_final, VBN_BAND, start)
     if vbn_settle is not None:
         figures["vbn_settle_ns"] = vbn_settle * 1e9
     return figures
@@ -605,24 +798,34 @@ def measure_wakeup(deck, directory):
 
 def measure_power(deck, directory):
     t_enable, t_stop, periods = require(read_deck(deck), ("t_enable", "t_stop", "periods"), deck)
-    if periods < 1 or periods != round(periods):
-        raise DeckError(f"{deck}: periods = {periods:g} is not a whole number")
+    if periods < 2 or periods != round(periods):
+        raise DeckError(f"{deck}: periods = {periods:g} is not a whole number of at least 2")
     periods = int(round(periods))
 
-    record = read_record(Path(directory) / "power.txt", POWER_COLUMNS, t_stop, t_enable)
+    record = read_record(Path(directory) / "power.txt", POWER_COLUMNS, t_stop)
     time = record["time"]
-    rising = rising_crossings(time, record["out"], half_supply(record))
+    rising, _ = output_edges(record)
     rising = rising[(rising > t_enable) & (rising <= t_stop)]
     if rising.size < periods + 1:
         raise RecordError(f"{max(rising.size - 1, 0)} periods before t_stop, {periods} needed")
     first, last = rising[-periods - 1], rising[-1]
+    frequency = window_frequency(rising, first, last, f"last {periods} periods")
+    check_running(rising, first, t_stop, "end of record")
+    if abs(frequency / CHANNEL_HZ - 1.0) > POWER_SHARE:
+        raise RecordError(f"the record runs at {frequency / 1e9:.5g} GHz, outside 2.45 GHz +- 0.5%, "
+                          "so the search did not converge")
 
+    found = np.unique(band_code(record)[(time >= first) & (time <= last)])
+    if found.size != 1:
+        raise RecordError(f"band code changes over the last {periods} periods")
     current = time_mean(time, record["ivdd"], first, last)
     supply = time_mean(time, record["vdd"], first, last)
-    return {
-        "final_ghz": periods / (last - first) / 1e9,
+    return Figures({
         "supply_mw": current * supply * 1e3,
-    }
+        "final_ghz": frequency / 1e9,
+        "band": int(found[0]),
+        "vctrl_v": time_mean(time, record["vctrl"], first, last),
+    })
 
 
 def measure_powerdown(deck, directory):
@@ -641,11 +844,11 @@ def measure_powerdown(deck, directory):
             raise RecordError(f"{path}: en is not low over the averaging window")
         currents[case] = time_mean(time, record["ivdd"], start, t_stop)
 
-    return {
+    return Figures({
         "supply_ua": max(currents.values()) * 1e6,
         "supply_high_ua": currents["high"] * 1e6,
         "supply_low_ua": currents["low"] * 1e6,
-    }
+    })
 
 
 BENCHES = {
@@ -689,6 +892,8 @@ def main(argv=None):
         print(f"measure: {args.bench}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
 
+    for note in figures.notes:
+        print(f"measure: {args.bench}: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(format_figure(name, value))
     return 0

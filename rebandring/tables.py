@@ -32,9 +32,9 @@ CORNERS = {
     "fast_hot":  Corner("ff", "low",  "low",  "res_low__cap_low",         1.98,  85),
 }
 
-GMID_DEVICES   = [("nfet_01v8", 0.15), ("nfet_01v8", 0.5), ("nfet_01v8", 1.0),
-                  ("pfet_01v8", 0.15), ("pfet_01v8", 0.5), ("pfet_01v8", 1.0),
-                  ("nfet_01v8_lvt", 0.5)]
+GMID_DEVICES   = [("nfet_01v8", 0.15), ("nfet_01v8", 0.3), ("nfet_01v8", 0.5),
+                  ("pfet_01v8", 0.15), ("pfet_01v8", 0.5), ("nfet_01v8_lvt", 0.15),
+                  ("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 0.7)]
 GMID_WIDTH     = 2.0
 GMID_STEP      = 0.01
 GMID_AC_HZ     = 1e6
@@ -44,21 +44,29 @@ DELAY_OHMS     = [0, 500, 1000, 2000]
 DELAY_LOADS_FF = [5, 10, 20]
 
 RING_VCTRL     = [0.2, 1.6]
-RING_TAILS_UA  = [150, 250, 350, 450, 550]
-RING_STOP      = 40e-9
-RING_WINDOW    = 20e-9
+RING_LEGS      = [12, 16, 20, 28, 40, 56]
+RING_OFFSETS   = [-0.05, 0.05]
+LAW_LEGS       = [12, 28, 40]
+LAW_STEP       = 0.1
+RING_STOP      = 50e-9
+RING_WINDOW    = 16e-9
 RING_STEP      = 2e-12
 VCTRL_OHMS     = 10e3
+VCTRL_LOW      = 0.2
+VCTRL_HIGH     = 1.6
 
-SWEEP_TAIL     = 0.3
+IBIAS          = 20e-6
+REPLICA_DRAIN  = 0.1
+
+SWEEP_SHARES   = [0.25, 0.5, 0.75]
 SWEEP_STEP     = 0.1
 SWEEP_DELTA    = 0.01
 
-WORKERS        = 3
+WORKERS        = int(os.environ.get("TABLE_WORKERS", "4"))
 
 # divider input, 20 fF of gate
-LOAD_PFET      = "w=10.6 l=0.15 ad=3.07 as=3.07 pd=21.78 ps=21.78 nf=1"
-LOAD_NFET      = "w=5.3  l=0.15 ad=1.54 as=1.54 pd=11.18 ps=11.18 nf=1"
+LOAD_PFET      = "w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 nf=1"
+LOAD_NFET      = "w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18 nf=1"
 
 SPICEINIT = """\
 set num_threads=1
@@ -77,6 +85,11 @@ class TableError(Exception):
 # Netlists
 # ============================================================================
 Device = namedtuple("Device", "name model nodes params")
+
+
+def control(*commands):
+    """Control block of a table deck, one thread and plain columns."""
+    return [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", *commands, ".endc", ".end"]
 
 
 def read_cells(path):
@@ -118,6 +131,19 @@ def geometry(item):
     p = item.params
     return (f"w={p['w']:g} l={p['l']:g} ad={p['ad']:g} as={p['as']:g} "
             f"pd={p['pd']:g} ps={p['ps']:g} nf=1")
+
+
+def leg_geometry():
+    """Leg and switch of one band unit pair, as instance parameters."""
+    unit = read_cells(CELLS / "band_bank.spice").get("band_unit")
+    if not unit:
+        raise TableError("band_bank.spice: subcircuit band_unit not found")
+    legs = [item for item in unit if item.model.endswith("nfet_01v8") and item.nodes[1].upper() == "VBN"]
+    switches = [item for item in unit if item.model.endswith("nfet_01v8") and item.nodes[1].upper() == "SWITCH"]
+    if not legs or not switches:
+        raise TableError("band_bank.spice: band_unit has no VBN-gated leg or SWITCH-gated switch")
+    return {"leg": geometry(legs[0]), "switch": geometry(switches[0]),
+            "w": legs[0].params["w"], "l": legs[0].params["l"], "pairs": len(legs)}
 
 
 def junctions(width):
@@ -224,27 +250,23 @@ def gmid_deck():
     points = int(round(1.8 / GMID_STEP))
     gate_currents = " ".join(f"imag(i(vg{index}))" for index in range(len(GMID_DEVICES)))
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"save {' '.join(saves)} {' '.join(f'i(vg{index})' for index in range(len(GMID_DEVICES)))}",
-        f"dc vgs 0 1.8 {GMID_STEP}",
-        f"wrdata dc.txt {' '.join(saves)}",
-        "destroy all",
-        "set appendwrite",
-        "unset wr_vecnames",
-        "let step = 0",
-        f"while step le {points}",
-        f"  let bias = step * {GMID_STEP}",
-        "  alter vgs dc = $&bias",
-        f"  ac lin 1 {GMID_AC_HZ:g} {GMID_AC_HZ:g}",
-        f"  wrdata ac.txt {gate_currents}",
-        "  destroy all",
-        "  let step = step + 1",
-        "end",
-        ".endc",
-        ".end",
+        *control(
+            f"save {' '.join(saves)} {' '.join(f'i(vg{index})' for index in range(len(GMID_DEVICES)))}",
+            f"dc vgs 0 1.8 {GMID_STEP}",
+            f"wrdata dc.txt {' '.join(saves)}",
+            "destroy all",
+            "set appendwrite",
+            "unset wr_vecnames",
+            "let step = 0",
+            f"while step le {points}",
+            f"  let bias = step * {GMID_STEP}",
+            "  alter vgs dc = $&bias",
+            f"  ac lin 1 {GMID_AC_HZ:g} {GMID_AC_HZ:g}",
+            f"  wrdata ac.txt {gate_currents}",
+            "  destroy all",
+            "  let step = step + 1",
+            "end",
+        ),
     ]
     return "\n".join(lines) + "\n"
 
@@ -293,25 +315,21 @@ def delay_deck(supply, pfet, nfet):
             tag = f"r{ohms}c{load}"
             output = f"y_{tag}" if ohms else f"d_{tag}"
             lines += [
-                f"xpa_{tag} a_{tag} in vdd vdd sky130_fd_pr__pfet_01v8 {pfet}",
-                f"xna_{tag} a_{tag} in tail 0 sky130_fd_pr__nfet_01v8 {nfet}",
-                f"xpd_{tag} d_{tag} a_{tag} vdd vdd sky130_fd_pr__pfet_01v8 {pfet}",
-                f"xnd_{tag} d_{tag} a_{tag} tail 0 sky130_fd_pr__nfet_01v8 {nfet}",
+                f"xpa_{tag} a_{tag} in vdd vdd {pfet}",
+                f"xna_{tag} a_{tag} in tail 0 {nfet}",
+                f"xpd_{tag} d_{tag} a_{tag} vdd vdd {pfet}",
+                f"xnd_{tag} d_{tag} a_{tag} tail 0 {nfet}",
             ]
             if ohms:
                 lines.append(f"rs_{tag} d_{tag} y_{tag} {ohms}")
             lines.append(f"cl_{tag} {output} 0 {load}f")
             saves += [f"v(a_{tag})", f"v({output})"]
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"save {' '.join(saves)}",
-        "tran 1p 4.5n 0 1p",
-        f"wrdata delay.txt {' '.join(saves)}",
-        ".endc",
-        ".end",
+        *control(
+            f"save {' '.join(saves)}",
+            "tran 1p 4.5n 0 1p",
+            f"wrdata delay.txt {' '.join(saves)}",
+        ),
     ]
     return "\n".join(lines) + "\n"
 
@@ -347,124 +365,166 @@ def delay_rows(supply, pfet, nfet):
 
 
 # ============================================================================
-# Ring with tail
+# Replica leg
 # ============================================================================
-def ring_deck(corner_name, vctrl, tail_ua):
-    vdd = CORNERS[corner_name].vdd
+def replica_deck(corner_name):
+    leg = leg_geometry()
     lines = [
-        "ring core on an ideal tail current",
+        "replica leg: VBN for IBIAS at 0.1 V, and the leg threshold",
         header(corner_name),
-        f".include {CELLS / 'ring_core.spice'}",
-        f".include {CELLS / 'output_buffer.spice'}",
-        f"vdd vdd 0 {vdd}",
-        f"ven en 0 {vdd}",
-        f"vctrl vctrl_source 0 {vctrl}",
-        f"rctrl vctrl_source vctrl {VCTRL_OHMS:g}",
-        # ideal sink in place of the band bank, for characterisation only
-        f"itail tail 0 {tail_ua}u",
-        "xcore vdd 0 en vctrl tail tap ring_core",
-        # macro wire-load estimate on TAP
-        "ctap tap 0 2f",
-        "xbuffer vdd 0 en tap out output_buffer",
-        f"vload vdd_load 0 {vdd}",
-        f"xload_p load out vdd_load vdd_load sky130_fd_pr__pfet_01v8 {LOAD_PFET}",
-        f"xload_n load out 0 0 sky130_fd_pr__nfet_01v8 {LOAD_NFET}",
-        # The symmetric operating point of an odd ring is an equilibrium, so
-        # one stage gate is pinned high for the operating point to start it.
-        f".ic v(xcore.gate1)={vdd}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save v(tap) v(tail)",
-        f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}",
-        "wrdata ring.txt v(tap) v(tail)",
-        ".endc",
-        ".end",
+        f"vdrain drain 0 {REPLICA_DRAIN}",
+        "vgate gate 0 1",
+        f"xleg drain gate source 0 sky130_fd_pr__nfet_01v8 {leg['leg']}",
+        f"xswitch source switch enable 0 sky130_fd_pr__nfet_01v8 {leg['switch']}",
+        f"xenable enable switch 0 0 sky130_fd_pr__nfet_01v8 {leg['switch']}",
+        f"vswitch switch 0 {CORNERS[corner_name].vdd}",
+        f"ithreshold 0 vth {0.1e-6 * leg['w'] / leg['l']:.6g}",
+        f"xthreshold vth vth 0 0 sky130_fd_pr__nfet_01v8 {leg['leg']}",
+        *control(
+            "save i(vdrain) v(vth)",
+            "dc vgate 0.6 1.9 0.001",
+            "let current = -i(vdrain)",
+            "wrdata replica.txt current v(vth)",
+        ),
     ]
     return "\n".join(lines) + "\n"
 
 
-def ring_row(corner_name, vctrl, tail_ua):
-    folder = f"ring_{corner_name}_{vctrl:.1f}_{tail_ua}"
-    (path,) = simulate(folder, ring_deck(corner_name, vctrl, tail_ua), ["ring.txt"])
+def replica_row(corner_name):
+    (path,) = simulate(f"replica_{corner_name}", replica_deck(corner_name), ["replica.txt"])
+    data = read_columns(path)
+    current = data["current"]
+    if current.max() < IBIAS:
+        raise TableError(f"replica {corner_name}: the leg never reaches {IBIAS * 1e6:g} uA below 1.9 V")
+    vbn = float(np.interp(IBIAS, current, data["v-sweep"]))
+    return corner_name, vbn, float(data["v(vth)"][0])
+
+
+# ============================================================================
+# Ring with linear tail
+# ============================================================================
+def ring_deck(corner_name, vctrl, legs, vbn, short=False):
+    """Ring core, its buffer and load on a tail of leg devices at a fixed VBN.
+
+    With short set, a 1 ohm resistor bridges each stage's interstage
+    network, so the difference from the VCTRL 0.2 V run is the interstage
+    share of the period.
+    """
+    vdd = CORNERS[corner_name].vdd
+    leg = leg_geometry()
+    lines = [
+        "ring core on a linear tail",
+        header(corner_name),
+        f".include {CELLS / 'ring_core.spice'}",
+        f".include {CELLS / 'output_buffer.spice'}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"vvbn vbn 0 pwl(0 0 1n 0 2n {vbn:.4f})",
+        f"vctrl vctrl_source 0 {vctrl}",
+        f"rctrl vctrl_source vctrl {VCTRL_OHMS:g}",
+        "xcore vdd 0 en vctrl vbn 0 tail tap ring_core",
+        "xbuffer vdd 0 en tap out output_buffer",
+        f"vload vdd_load 0 {vdd}",
+        f"xload_p load out vdd_load vdd_load sky130_fd_pr__pfet_01v8 {LOAD_PFET}",
+        f"xload_n load out 0 0 sky130_fd_pr__nfet_01v8 {LOAD_NFET}",
+    ]
+    for index in range(legs):
+        lines.append(f"xleg{index} tail vbn source{index} 0 sky130_fd_pr__nfet_01v8 {leg['leg']}")
+        lines.append(f"xswitch{index} source{index} vdd enable{index} 0 sky130_fd_pr__nfet_01v8 {leg['switch']}")
+        lines.append(f"xenable{index} enable{index} vdd 0 0 sky130_fd_pr__nfet_01v8 {leg['switch']}")
+    if short:
+        lines += ["rshort1 xcore.drain1 xcore.gate2 1", "rshort2 xcore.drain2 xcore.gate3 1",
+                  "rshort3 tap xcore.gate1 1"]
+    lines += [
+        *control(
+            "save v(out) v(tail)",
+            f"tran {RING_STEP:g} {RING_STOP:g} 0 {RING_STEP:g}",
+            "wrdata ring.txt v(out) v(tail)",
+        ),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_row(corner_name, vctrl, legs, vbn, offset, short=False):
+    label = "short" if short else f"{vctrl:.2f}"
+    folder = f"ring_{corner_name}_{label}_{legs}_{offset * 1e3:+.0f}"
+    (path,) = simulate(folder, ring_deck(corner_name, vctrl, legs, vbn + offset, short), ["ring.txt"])
     data = read_columns(path)
     time_axis = data["time"]
     if time_axis[-1] < RING_STOP * (1 - 1e-6):
         raise TableError(f"{folder}: record stops at {time_axis[-1]:.3g} s")
 
-    start = RING_STOP - RING_WINDOW
-    inside = time_axis >= start
-    tap = data["v(tap)"][inside]
-    tail = data["v(tail)"][inside]
+    inside = time_axis >= RING_STOP - RING_WINDOW
     window_time = time_axis[inside]
+    out = data["v(out)"][inside]
+    tail = data["v(tail)"][inside]
     tail_mean = np.trapezoid(tail, window_time) / (window_time[-1] - window_time[0])
 
-    # TAP is read at its own mid-swing, because at fast_hot it rides on a
-    # TAIL near VDD/2 and may never cross VDD/2 itself
     vdd = CORNERS[corner_name].vdd
-    swing = tap.max() - tap.min()
-    rising = crossings(window_time, tap, (tap.max() + tap.min()) / 2)
-    frequency = None
-    if swing > 0.25 * vdd and len(rising) >= 10:
-        periods = np.diff(rising)
-        if periods.std() < 0.05 * periods.mean():
-            frequency = (len(rising) - 1) / (rising[-1] - rising[0])
-    return [corner_name, f"{vctrl:.2f}", tail_ua,
-            number(frequency / 1e9 if frequency else None, 5),
-            number(tail_mean, 4), number(tail.min(), 4)]
+    rising = crossings(window_time, out, vdd / 2)
+    if out.max() - out.min() < 0.8 * vdd or len(rising) < 10:
+        raise TableError(f"{folder}: the output does not oscillate over the last "
+                         f"{RING_WINDOW * 1e9:g} ns")
+    periods = np.diff(rising)
+    half = len(periods) // 2
+    drift = periods[half:].mean() / periods[:half].mean() - 1
+    if abs(drift) > 2e-3:
+        raise TableError(f"{folder}: period still moves by {drift * 100:.2f}% across the window")
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+    conductance = legs * IBIAS / REPLICA_DRAIN
+    return [corner_name, label, legs, number(conductance * 1e3, 4), number(vbn + offset, 4),
+            number(frequency / 1e9, 5), number(tail.min(), 4), number(tail_mean, 4), number(tail.max(), 4)]
 
 
 # ============================================================================
-# Interstage conductance
+# Interstage resistance
 # ============================================================================
-def conductance_deck(corner_name):
+def resistance_deck(corner_name):
     vdd = CORNERS[corner_name].vdd
-    half = SWEEP_DELTA / 2
-    # Two copies of the real stage take VCN and VCP from the core's own gate
-    # drivers. The inverter input is held at the level that drives DRAIN
-    # towards the signal level, and DRAIN and OUT are forced SWEEP_DELTA
-    # apart, so the current into OUT's source is the TG and poly alone.
     lines = [
-        "interstage conductance against VCTRL",
+        "interstage resistance against VCTRL",
         header(corner_name),
         f".include {CELLS / 'ring_core.spice'}",
         f"vdd vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        f"vtail tail 0 {SWEEP_TAIL}",
+        "venb enb 0 0",
         "vctrl vctrl_source 0 0",
         f"rctrl vctrl_source vctrl {VCTRL_OHMS:g}",
-        "xcore vdd 0 en vctrl tail tap ring_core",
-        "xstage_tail vdd out_tail drain_tail vdd 0 tail xcore.vcn xcore.vcp ring_stage",
-        f"vdrain_tail drain_tail 0 {SWEEP_TAIL + half:.4f}",
-        f"vout_tail out_tail 0 {SWEEP_TAIL - half:.4f}",
-        "xstage_vdd tail out_vdd drain_vdd vdd 0 tail xcore.vcn xcore.vcp ring_stage",
-        f"vdrain_vdd drain_vdd 0 {vdd:.4f}",
-        f"vout_vdd out_vdd 0 {vdd - SWEEP_DELTA:.4f}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save i(vout_tail) i(vout_vdd) v(xcore.vcn) v(xcore.vcp)",
-        f"dc vctrl 0 1.8 {SWEEP_STEP}",
-        "wrdata sweep.txt i(vout_tail) i(vout_vdd) v(xcore.vcn) v(xcore.vcp)",
-        ".endc",
-        ".end",
+        "xdriver vdd 0 en enb vctrl vcn vcp ring_driver",
+    ]
+    # A stage copy per signal level, its inverter input held so that the
+    # inverter barely conducts, and DRAIN and OUT forced SWEEP_DELTA apart.
+    saves = []
+    for index, share in enumerate(SWEEP_SHARES):
+        level = share * vdd
+        lines += [
+            f"xstage{index} vdd drain{index} out{index} vdd 0 tail{index} vcn vcp ring_stage",
+            f"vtail{index} tail{index} 0 {vdd}",
+            f"vdrain{index} drain{index} 0 {level + SWEEP_DELTA / 2:.4f}",
+            f"vout{index} out{index} 0 {level - SWEEP_DELTA / 2:.4f}",
+        ]
+        saves.append(f"i(vout{index})")
+    lines += [
+        *control(
+            f"save {' '.join(saves)} v(vcn) v(vcp)",
+            f"dc vctrl {VCTRL_LOW} {VCTRL_HIGH + 1e-6} {SWEEP_STEP}",
+            f"wrdata sweep.txt {' '.join(saves)} v(vcn) v(vcp)",
+        ),
     ]
     return "\n".join(lines) + "\n"
 
 
-def conductance_rows(corner_name):
-    (path,) = simulate(f"conductance_{corner_name}", conductance_deck(corner_name), ["sweep.txt"])
+def resistance_rows(corner_name):
+    (path,) = simulate(f"resistance_{corner_name}", resistance_deck(corner_name), ["sweep.txt"])
     data = read_columns(path)
     rows = []
-    for node in ("tail", "vdd"):
-        for point, vctrl in enumerate(data["v-sweep"]):
-            conductance = data[f"i(vout_{node})"][point] / SWEEP_DELTA
-            rows.append([corner_name, f"{vctrl:.2f}", node, number(conductance * 1e6, 5),
-                         number(1 / conductance if conductance > 0 else None, 5),
-                         number(data["v(xcore.vcn)"][point], 4),
-                         number(data["v(xcore.vcp)"][point], 4)])
+    for point, vctrl in enumerate(data["v-sweep"]):
+        row = [corner_name, f"{vctrl:.2f}"]
+        for index in range(len(SWEEP_SHARES)):
+            current = data[f"i(vout{index})"][point]
+            row.append(number(SWEEP_DELTA / current if current > 0 else None, 5))
+        row += [number(data["v(vcn)"][point], 4), number(data["v(vcp)"][point], 4)]
+        rows.append(row)
     return rows
 
 
@@ -479,30 +539,51 @@ def main():
     started = time.time()
 
     stage = read_cells(CELLS / "ring_core.spice")["ring_stage"]
-    pfet = geometry(next(item for item in stage if item.name.upper() == "XP"))
-    nfet = geometry(next(item for item in stage if item.name.upper() == "XN"))
+    inverter = {item.name.upper(): item for item in stage}
+    pfet = f"{inverter['XP'].model} {geometry(inverter['XP'])}"
+    nfet = f"{inverter['XN'].model} {geometry(inverter['XN'])}"
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        rings = [pool.submit(ring_row, name, vctrl, tail_ua)
-                 for name in CORNERS for vctrl in RING_VCTRL for tail_ua in RING_TAILS_UA]
-        sweeps = [pool.submit(conductance_rows, name) for name in CORNERS]
+        replicas = {name: row for name, *row in pool.map(replica_row, CORNERS)}
+        rings = []
+        for name in CORNERS:
+            vbn = replicas[name][0]
+            for legs in RING_LEGS:
+                rings.append(pool.submit(ring_row, name, VCTRL_LOW, legs, vbn, 0.0, True))
+                for vctrl in RING_VCTRL:
+                    for offset in [0.0] + RING_OFFSETS:
+                        rings.append(pool.submit(ring_row, name, vctrl, legs, vbn, offset))
+        laws = []
+        for name in CORNERS:
+            vbn = replicas[name][0]
+            for legs in LAW_LEGS:
+                for step in range(int(round((VCTRL_HIGH - VCTRL_LOW) / LAW_STEP)) + 1):
+                    laws.append(pool.submit(ring_row, name, round(VCTRL_LOW + step * LAW_STEP, 3), legs, vbn, 0.0))
+        sweeps = [pool.submit(resistance_rows, name) for name in CORNERS]
         delays = [pool.submit(delay_rows, supply, pfet, nfet) for supply in DELAY_SUPPLIES]
         gmid = pool.submit(gmid_table)
 
         written = [gmid.result()]
         written.append(write_table(
+            "replica.csv", ["corner", "vbn_v", "vth_v"],
+            [[name, number(vbn, 5), number(vth, 5)] for name, (vbn, vth) in replicas.items()]))
+        written.append(write_table(
             "inverter_delay.csv",
             ["veff_v", "vdd_v", "tail_v", "r_ohm", "c_ff", "tpd_rise_ps", "tpd_fall_ps"],
             [row for job in delays for row in job.result()]))
         written.append(write_table(
-            "conductance.csv",
-            ["corner", "vctrl_v", "node", "g_us", "r_ohm", "vcn_v", "vcp_v"],
+            "interstage.csv",
+            ["corner", "vctrl_v"] + [f"r_{round(share * 100)}pct_ohm" for share in SWEEP_SHARES] + ["vcn_v", "vcp_v"],
             [row for job in sweeps for row in job.result()]))
         written.append(write_table(
             "ring_tail.csv",
-            ["corner", "vctrl_v", "i_tail_ua", "f_ghz", "tail_mean_v", "tail_min_v"],
+            ["corner", "vctrl", "legs", "g_tail_ms", "vbn_v", "f_ghz", "tail_min_v", "tail_mean_v", "tail_max_v"],
             [job.result() for job in rings]))
+        written.append(write_table(
+            "ring_law.csv",
+            ["corner", "vctrl", "legs", "g_tail_ms", "vbn_v", "f_ghz", "tail_min_v", "tail_mean_v", "tail_max_v"],
+            [job.result() for job in laws]))
     except TableError as error:
         pool.shutdown(cancel_futures=True)
         print(f"tables: {error}", file=sys.stderr)

@@ -1,8 +1,8 @@
 # RebandRing
 
-RebandRing is a three-stage ring VCO hard macro on SKY130, the local oscillator of a duty-cycled 2.4 GHz sensor radio. Each inverter drives the next stage through a transmission gate set by VCTRL, in parallel with a res_generic_po that bounds the interstage resistance when the gate is off. The NMOS sources of the three inverters share a decoupled TAIL node, and a 3-bit band code selects how many cascoded 40 uA legs sink the tail current. A CMOS buffer, AC-coupled to the ring and self-biased at its own threshold, drives the 20 fF divider input. The macro runs from 1.62 to 1.98 V over -40 to 85 C.
+RebandRing is a three-stage ring VCO hard macro on SKY130, the local oscillator of a duty-cycled 2.4 GHz sensor radio. Each inverter drives the next stage through a transmission gate set by VCTRL, in parallel with a res_generic_po that bounds the interstage resistance when the gate is off. The NMOS sources of the three inverters share a TAIL node with no capacitor, held by tail legs in their linear region, and a 3-bit band code selects how many legs conduct. A bias mirror sets the gate voltage of every leg (VBN) from a replica leg that carries the bench current. A CMOS buffer, AC-coupled to the ring and self-biased at its own threshold, drives the 20 fF divider input. The macro runs from 1.62 to 1.98 V over -40 to 85 C.
 
-This is milestone 0.1, the first cut: every block is hand-written SPICE on the kit's devices and is simulated as a schematic with estimated wire loads. Nothing is drawn yet.
+This is milestone 0.2, part 1: every block is hand-written SPICE on the kit's devices and is simulated as a schematic with estimated wire loads. Nothing is drawn yet.
 
 ## 1. Block diagram
 
@@ -13,14 +13,15 @@ The signal flow is shown below. vco_core is the ring core with its band bank, wh
    |      |              |                     |
  +-v------v-----+  VBN +-v-------------+       |
  | bias_mirror  |----->| band_bank     |       |
- | cascode,     |  VBC | base 5 units, |       |
- | gate, kick   |----->| legs 1, 2, 4  |       |
+ | replica leg, |  VBC | base 6 units, |       |
+ | cascode, kick|      | units 1, 2, 4 |       |
  +--------------+      +------+--------+       |
-                              | TAIL (1 pF)    |
+                              | TAIL           |
                        +------v----------------v--+
                        | ring_core                |
                        | 3 x inverter -> TG||poly |
-                       | gate drivers, dummies    |
+                       | gate driver, holders,    |
+                       | buffer copies            |
                        +------------+-------------+
                                     | TAP
                             +-------v-------+
@@ -40,66 +41,97 @@ The pins are listed in the following table.
 | IBIAS     | input  | 20 uA sunk, cut when EN is low                    |
 | OUT       | output | LO to the divider input                           |
 
-## 2. Results
+The blocks are sized as follows.
 
-The figures below come from the CI run of commit 11beb99 on a clean clone (`.ci/run`, which runs `signoff run signoff/rebandring.toml`), 2026-12-25. The netlists are schematics with estimated wire loads and no layout, so every figure is from the transistors on the schematic; none is from a model or an extracted layout.
+| Block         | Main devices                                                                      |
+|---------------|-----------------------------------------------------------------------------------|
+| ring_core     | inverters N 4.5 um (low threshold), P 13.5 um, L 0.15 um; gate N 1.2 um, P 3.6 um; poly 0.98 kohm; holders equal to the gate |
+| band_bank     | unit of 2 legs of 0.6/0.3 um, each with two series switches; base 6 units, bands 1, 2 and 4 units |
+| bias_mirror   | one replica leg at about 0.1 V, cascode at VBC, level-terminated kick             |
+| output_buffer | 2 x 2 um MIM coupling, self-biased low-threshold first inverter, tapered stages   |
 
-| Row               | Limit            | typical  | slow_cold | fast_hot | Status  |
-|-------------------|------------------|----------|-----------|----------|---------|
-| typical_frequency | 2.35 to 2.55 GHz | 2.435    |           |          | met     |
-| supply_power      | at most 4 mW     | 1.65     |           |          | met     |
-| power_down        | at most 2 uA     |          |           | 0.071    | met     |
-| wake_up           | at most 200 ns   | 19.4     | 30.6      | 27.2     | met     |
-| start_up          | at most 50 ns    | 8.7      | 13.8      | 6.1      | met     |
-| output_swing      | at least 90%     | 108.6    | 111.2     | 106.3    | met     |
-| output_duty       | 40 to 60%        | 51.9     | 51.1      | 52.6     | met     |
-| kvco              | at most 1.2 GHz/V| 0.59     | 0.18 (1)  | 1.63     | pending |
-| coverage_low      | at most 2.35 GHz | 2.42     | 1.83      | 2.49     | pending |
-| coverage_high     | at least 2.55 GHz| 2.42     | 1.84      | 2.53     | pending |
-| band_overlap      | at least 3%      | -11.0    | -9.8      | -9.5     | pending |
-| model_agreement   | at most 3%       |          |           |          | pending |
-
-(1) No band reaches 2.35 GHz at slow_cold, so the steepest slope of the nearest band stands in.
-
-The mismatch rows (five fixed-seed samples at each corner) give coverage_low 1.79 to 2.48 GHz, coverage_high 1.79 to 2.51 GHz and band_overlap -11.2 to -9.4%, all pending. The tuning rows are open because at a fixed tail current VCTRL moves the frequency by only about 2%, so adjacent bands leave gaps. The cause and the four recorded attempts are in doc/design_notes.rst, section 1.1, and every open item is listed in signoff/pending.
-
-## 3. Commands
+## 2. Commands
 
 The main job runs the sign-off on every configuration and prints the open items:
 
     make signoff
 
-The tests run pytest on the measurement code and then the same sign-off, exactly as CI does:
+The tests run pytest on the measurement code and then the same sign-off, as CI does:
 
     make check
 
-`make tables` writes the gm/ID, inverter-delay, ring-with-tail and conductance tables under build/tables, and `make sizing` prints the sizes and the band plan that those tables predict.
+`make tables` writes the gm/ID, inverter-delay, ring-with-tail, tuning-law, replica and interstage-resistance tables under build/tables, and `make sizing` prints the band plan that those tables predict against its targets. `make trials` runs the bare trial rings at both ends of coverage, and `make crossings` runs each block's short testbenches at the crossing corners. None of these four is part of CI.
 
-## 4. Sign-off tool
+## 3. Sign-off tool
 
 The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice and the SKY130 PDK under $PDK_ROOT. Its last line decides the result: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this milestone. CI fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-## 5. Run time
+## 4. Runs
 
-Each bench run uses one ngspice thread. The times below are the wall time of each run in the CI run of commit 11beb99 on 8 cores, taken from the run folders, so runs that shared the machine are counted at their loaded speed.
+Every figure in this README and in doc/ names one of the runs below. All were made on 2026-12-25 on the blocks committed with this README, and all give schematic figures.
 
-| Bench     | Runs | Longest run | Total  |
-|-----------|------|-------------|--------|
-| edges     | 18   | 71 s        | 1142 s |
-| tuning    | 3    | 155 s       | 448 s  |
-| wakeup    | 3    | 147 s       | 401 s  |
-| power     | 1    | 92 s        | 92 s   |
-| powerdown | 1    | 47 s        | 47 s   |
+| Run           | Command                                                                                                                   |
+|---------------|---------------------------------------------------------------------------------------------------------------------------|
+| sign-off run  | `signoff run signoff/rebandring.toml` on a clean copy of the project, which is the sign-off part of CI                    |
+| corner run    | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` |
+| mismatch run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 5`                               |
+| buffer run    | `signoff sim signoff/rebandring.toml buffer --corner typical,slow_cold,fast_hot --samples 0`                              |
+| crossings run | `make crossings`                                                                                                          |
+| tables        | `make tables` and `make sizing`                                                                                           |
+| trials        | `make trials`                                                                                                             |
+| CI run        | `.ci/run` on a clean clone, which runs pytest and the sign-off run                                                        |
 
-The spec check of that run took 285 s, and the whole CI run, pytest included, took 300 s of wall time (printed by .ci/run on its last line).
+The sign-off run was made before the edges testbench took its final schedule (first step 120 ns after enable), so its edges figures are not quoted. The mismatch run, which includes the nominal corners, uses the final edges testbench. The corner run and the crossings run used the edges testbench with 35 ns steps from 100 ns after enable. The corner run is quoted here only for the other testbenches.
 
-## 6. Repository
+## 5. Results
+
+The table gives every row of the specification at the three corners, with the run that made each figure. Every figure is from the transistors on the schematic, none from a model or an extracted layout. A row stated at one corner only shows its other corners in parentheses, from the corner run, for information. The mismatch rows give the worst of five fixed-seed samples at each corner.
+
+| Row                    | Limit              | typical | slow_cold | fast_hot | Run           | Status                  |
+|------------------------|--------------------|---------|-----------|----------|---------------|-------------------------|
+| coverage_low           | at most 2.35 GHz   | 1.788   | 1.289     | 2.324    | mismatch run  | met                     |
+| coverage_high          | at least 2.55 GHz  | 2.562   | 1.821     | 3.320    | mismatch run  | missed at slow_cold     |
+| band_overlap           | at least 3%        | 6.38    | 4.92      | 7.97     | mismatch run  | met                     |
+| coverage_low_mismatch  | at most 2.35 GHz   | 1.865   | 1.340     | 2.420    | mismatch run  | missed at fast_hot      |
+| coverage_high_mismatch | at least 2.55 GHz  | 2.493   | 1.779     | 3.231    | mismatch run  | missed at slow_cold and typical |
+| band_overlap_mismatch  | at least 3%        | 6.77    | 5.69      | 7.99     | mismatch run  | met                     |
+| kvco                   | at most 1.2 GHz/V  | 0.626   | none (1)  | 0.629    | sign-off run  | met, no figure at slow_cold |
+| start_up               | at most 50 ns      | 3.64    | 4.95      | 3.09     | sign-off run  | met                     |
+| wake_up                | at most 200 ns     | 16.1    | 19.4      | 21.0     | sign-off run  | met                     |
+| wake_up_fast (stretch) | at most 100 ns     | 16.1    | 19.4      | 21.0     | sign-off run  | met                     |
+| typical_frequency      | 2.35 to 2.55 GHz   | 2.409   | (1.670)   | (2.593)  | sign-off run  | met                     |
+| output_swing           | at least 90%       | 98.2    | 99.0      | 98.1     | sign-off run  | met                     |
+| output_duty            | 40 to 60%          | 53.0    | 49.7      | 53.1     | sign-off run  | met                     |
+| supply_power           | at most 4 mW       | 2.73    |           |          | sign-off run  | met                     |
+| power_down             | at most 2 uA       | (0.027) | (0.024)   | 0.125    | sign-off run  | met                     |
+| model_agreement        | at most 3%         |         |           |          |               | milestone 0.3           |
+| phase_noise (stretch)  | at most -88 dBc/Hz |         |           |          |               | milestone 0.3           |
+
+(1) No band reaches the ISM band at slow_cold, so no tuning gain is defined there, and the row has no figure.
+
+coverage_high misses at slow_cold, where band 7 at 1.6 V reaches 1.821 GHz against 2.55 GHz. doc/design_notes.rst, section 1.4, gives the analysis and the three recorded attempts. kvco has no figure at slow_cold for the same reason. coverage_low_mismatch misses at fast_hot because the bias mismatch moves band 0 by about 4%, and section 6.2 of the notes gives its three attempts. These rows stay in signoff/pending. The supply power is taken in band 7 at VCTRL 0.988 V and 2.449 GHz. Frequencies read about 0.3% low because of the simulator's time step (design notes, section 5.3).
+
+## 6. Run time
+
+Each testbench run uses one ngspice thread. The table gives the wall time of each run, from the start of its deck to its last file, with up to eight runs sharing the 8 cores, so it is close to the CPU time of a run on a loaded machine.
+
+| Testbench | Runs | Longest run             | Total  | Run          |
+|-----------|------|-------------------------|--------|--------------|
+| tuning    | 3    | 1039 s (typical)        | 2194 s | sign-off run |
+| edges     | 18   | 192 s (a fast_hot sample) | 2831 s | mismatch run |
+| wakeup    | 3    | 255 s (fast_hot)        | 689 s  | sign-off run |
+| power     | 1    | 128 s (typical)         | 128 s  | sign-off run |
+| powerdown | 1    | 59 s (fast_hot)         | 59 s   | sign-off run |
+
+The sign-off run took 1374 s of wall time, of which the planted fault took 61 s, with the earlier edges schedule (550 ns per run instead of 570 ns). The CI run adds pytest (about 12 s) and the installs, and prints its own wall time on its last line.
+
+## 7. Repository
 
 | Path                 | Contents                                                   |
 |----------------------|------------------------------------------------------------|
 | cells/               | one subcircuit file per block, and the top level           |
-| benches/             | ngspice testbenches, run by signoff                        |
-| rebandring/          | measurement code, sizing tables and sizing report          |
-| tests/               | pytest cases for the measurement code                      |
+| benches/             | ngspice testbenches, run by signoff, and the crossing corners |
+| rebandring/          | measurement code, design tables, sizing report and trials  |
+| tests/               | pytest cases for the measurement code and the cells, planted faults |
 | signoff/             | sign-off configuration, locked limits and the open items   |
 | doc/                 | design review table and design notes                       |
