@@ -113,17 +113,17 @@ coverage_high misses at slow_cold, where band 7 at 1.6 V reaches 1.821 GHz again
 
 ## 6. Run time
 
-Each testbench run uses one ngspice thread. The table gives the wall time of each run, from the start of its deck to its last file, with up to eight runs sharing the 8 cores, so it is close to the CPU time of a run on a loaded machine.
+Each testbench run uses one ngspice thread. The table gives the wall time of each run in the CI run of commit ac7bb7c, from the start of its deck to its last file, with up to eight runs sharing the 8 cores, so it is close to the CPU time of a run on a loaded machine.
 
-| Testbench | Runs | Longest run             | Total  | Run          |
-|-----------|------|-------------------------|--------|--------------|
-| tuning    | 3    | 1039 s (typical)        | 2194 s | sign-off run |
-| edges     | 18   | 192 s (a fast_hot sample) | 2831 s | mismatch run |
-| wakeup    | 3    | 255 s (fast_hot)        | 689 s  | sign-off run |
-| power     | 1    | 128 s (typical)         | 128 s  | sign-off run |
-| powerdown | 1    | 59 s (fast_hot)         | 59 s   | sign-off run |
+| Testbench | Runs | Longest run        | Total  |
+|-----------|------|--------------------|--------|
+| tuning    | 3    | 1083 s (typical)   | 2314 s |
+| edges     | 18   | 190 s (fast_hot)   | 2805 s |
+| wakeup    | 3    | 278 s (fast_hot)   | 734 s  |
+| power     | 1    | 142 s (typical)    | 142 s  |
+| powerdown | 1    | 62 s (fast_hot)    | 62 s   |
 
-The sign-off run took 1374 s of wall time, of which the planted fault took 61 s, with the earlier edges schedule (550 ns per run instead of 570 ns). The CI run adds pytest (about 12 s) and the installs, and prints its own wall time on its last line.
+The CI run of commit ac7bb7c, on a clean clone with an empty HOME, took 1435 s of wall time (printed by .ci/run on its last line). Of that, the spec check took 1365 s and the planted fault 62 s. The tuning testbench at typical sets the length, because signoff starts it after the first edges runs. The CI run reproduced every figure of the sign-off run.
 
 ## 7. Repository
 
