@@ -34,13 +34,14 @@ band 0 must lie.
    =============  ===========  =================  ======================  ======================
    Trial          Top, GHz     Window slow_cold   3 legs: f off, window   6 legs: f off, window
    =============  ===========  =================  ======================  ======================
-   speed_first    2.801        1.032              2.192, 0.918            3.304, 0.939
-   tune_first     2.336        1.197              2.049, 0.958            2.836, 1.036
-   big_gate       2.322        1.304              1.882, 0.906            2.617, 1.007
-   holders_half   2.520        1.083              1.800, 1.018            2.743, 1.034
-   holders_full   2.350        1.115              1.573, 1.093            2.417, 1.103
-   holders_wide   2.107        1.243              0.971, 1.111            1.570, 1.128
+   speed_first    2.800        1.031              2.255, 0.919            3.366, 0.941
+   tune_first     2.335        1.197              2.101, 0.961            2.862, 1.044
+   big_gate       2.322        1.304              1.930, 0.909            2.642, 1.019
+   holders_half   2.519        1.083              1.853, 1.019            2.797, 1.036
+   holders_full   2.349        1.115              1.620, 1.093            2.465, 1.105
+   holders_wide   2.107        1.243              1.002, 1.111            1.613, 1.130
    =============  ===========  =================  ======================  ======================
+
 
 The speed-first point (0.6/1.8 um gate, 1 kohm of poly) reaches 2.8 GHz at
 slow_cold, but every weak band at fast_hot falls as the gate turns on. The
@@ -66,10 +67,10 @@ to the gate's halves, as DR-34 proposed. Their channels vanish as the gate's
 appear, so the total channel charge on a node falls as VCTRL rises. With half
 sized holders the weak bands become flat, and with full-sized holders every
 band at every corner rises with VCTRL (holders_full, windows of
-1.093 to 1.129 at fast_hot). This breaks the tuning half of the
+1.093 to 1.130 at fast_hot). This breaks the tuning half of the
 conflict, and it is built. It costs speed, because the holders add their
 junction and overlap charge when the gate is on: 2.80 GHz became 2.35 GHz at
-slow_cold. The speed half of the conflict stays.
+slow_cold (trials). The speed half of the conflict stays.
 
 1.3 Sizing
 ----------
@@ -96,7 +97,7 @@ the sizes as follows.
    XRES in the bias     fast_hot                    band 0 at 0.2 V below 2.35 GHz
    ===================  ==========================  ===========================================================
 
-The ``make sizing`` print of that run is kept in section 6.
+The ``make sizing`` print of that run is kept in section 7.
 
 1.4 coverage_high at slow_cold is out of reach
 ----------------------------------------------
@@ -104,9 +105,10 @@ The ``make sizing`` print of that run is kept in section 6.
 No design found meets both ends. The bands must reach 2.55 GHz at slow_cold
 and 2.35 GHz at fast_hot, so f(slow_cold, band 7, 1.6 V) over f(fast_hot,
 band 0, 0.2 V) must be at least 1.085. Every sized design that keeps the
-bands overlapping at the three corners gives about 0.8 to 0.9, because a
-fixed setting moves by 1.7 to 1.8 between the two corners while the bands and
-the window together span only about 1.5 at one corner. The three recorded
+bands overlapping at the three corners gives about 0.8 to 0.9 (the attempts
+below), because a fixed setting moves by about 1.8 between the two corners
+while the bands and the window together span only about 1.4 at one corner
+(mismatch run, nominal corners). The three recorded
 attempts, each with the best top at slow_cold that still met band 0 at
 fast_hot and the overlap at every corner:
 
@@ -125,7 +127,7 @@ fast_hot and the overlap at every corner:
    ======  ==============================================================  ======================  =============================
 
 The row stays pending with its best figure. Without holders the top reaches
-2.8 GHz, but then the weak bands at fast_hot fall with VCTRL, which fails
+2.8 GHz (trials), but then the weak bands at fast_hot fall with VCTRL, which fails
 kvco, band_overlap and coverage_low instead. Holders are kept because they
 lose one row where the alternative loses three.
 
@@ -143,11 +145,12 @@ the transconductor's threshold then turned off in weak inversion, and VCP
 crept up for more than 50 ns after VCTRL fell from 1.6 to 0.2 V (development
 run), which failed the tuning testbench's settling check. Fix: a trickle of a
 few microamps through eight long devices in series, which lifts VCN at
-0.2 V to 0.1 to 0.3 V, where the gate does not yet conduct.
+0.2 V to 0.07 to 0.27 V, where the gate does not yet conduct (tables,
+interstage.csv).
 
 The transconductor starts at its threshold, about 0.45 V, and runs out of
 headroom near 1.2 V, so the law is flat from 0.2 to 0.45 V and VCN ends
-about 0.15 V below VDD, short of the 0.1 V that RebandRing architecture
+0.16 V below VDD at slow_cold (tables, interstage.csv), short of the 0.1 V that RebandRing architecture
 (section 3) asks. The gate therefore does not start to conduct at 0.2 V. A
 complementary input pair would cover the whole range. It was not built,
 because kvco is met with margin and coverage is not set by the window.
@@ -170,7 +173,7 @@ cover it at every corner.
 
 The driver's low-threshold PMOS mirrors leaked 19 uA at fast_hot with their
 sources on VDD (development run of the powerdown testbench). Fix: a 64/0.18
-um switch cuts their common source, 0.125 uA after the fix.
+um switch cuts their common source, 0.125 uA after the fix (sign-off run).
 
 2.4 Buffer copies
 -----------------
@@ -196,7 +199,8 @@ units still match the replica.
 --------------
 
 The 0.7/0.5 um leg of the first cut needs a VGS above VDD to carry 20 uA at
-0.1 V at slow_hot (ss, 1.62 V, 85 C). Fix: 0.6/0.3 um, VBN 1.42 V there.
+0.1 V at slow_hot (ss, 1.62 V, 85 C, development run). Fix: 0.6/0.3 um, VBN
+1.22 V there (crossings run, mirror).
 
 3.3 Conductance follows the poly, not IBIAS
 -------------------------------------------
@@ -213,7 +217,8 @@ brought band 0 to 2.324 GHz there (mismatch run).
 
 The first bias mirror took VBN from a flipped voltage follower, because a
 PMOS source into VBN had too little headroom with the 0.7/0.5 um leg. Its
-integrating node overshot VBN by 34 to 157 mV. With the lower VBN of the
+integrating node overshot VBN by 34 to 157 mV (development runs of the
+mirror testbench, as are the figures below). With the lower VBN of the
 0.6/0.3 um leg the plain form of the architecture works: VBN on the cascode
 drain, fed by a self-cascoded PMOS copy of IBIAS. The kick compares a leg
 against a poly reference under cascodes on VBC and fades out on level, so it
@@ -253,15 +258,16 @@ output were lighter but lost the duty at slow_cold. The floor is set by the
 smallest MIM the kit's generator draws (2 x 2 um, 11 fF at slow_cold), the
 bottom-plate and wire estimates (0.9 fF alone) and one minimum inverter
 (1.8 fF with an ideal bias). The copies cost the ring about 8% of its speed
-at slow_cold, which section 1.4 includes. The figure stays in
+at slow_cold (development run), which section 1.4 includes. The figure stays in
 signoff/pending. The feedback time constant is 1.12 ns at slow_cold with the
 resistors high (buffer run), within the 3 ns that DR-20 allows.
 
 4.2 Other buffer failures
 -------------------------
 
-Feedback from the first inverter's output left that stage a gain near 1, so a
-separate bias finger drives the line. Standard devices at their threshold
+These were found in development runs of benches/buffer.sp. Feedback from the
+first inverter's output left that stage a gain near 1, so a separate bias
+finger drives the line. Standard devices at their threshold
 carry 0.33 uA at slow_cold, so the small-signal stages are low-threshold. A
 feedback switch at mid-rail measured 3.7 Mohm at slow_cold, so footers and
 pull-ups gate power-down instead. Stages sized by ratio sat 180 mV off
@@ -309,7 +315,7 @@ slow_cold sample still moved by 0.104% (development run), because
 the bias is still settling there. The first step now starts 120 ns after
 enable, and every run of the mismatch run settles.
 
-5.3 Time step and accuracy
+5.2 Time step and accuracy
 --------------------------
 
 The testbenches bound the step by the truncation error with ``trtol=1``.
@@ -319,10 +325,11 @@ run, 20 periods in band 7 at 0.9 V). Every frequency in these notes therefore
 reads about 0.3% low. ``trtol=1`` takes about 75 time points per nanosecond
 of running ring, which sets the CPU time of every testbench.
 
-5.2 Other testbench failures
+5.3 Other testbench failures
 ----------------------------
 
-A fixed 10 ps step made 1 us of idle power-down cost as much as running, so
+These were found in development runs. A fixed 10 ps step made 1 us of idle
+power-down cost as much as running, so
 the testbenches use ``trtol=1`` with a 1 ns step limit, except powerdown,
 where 1 ns steps rang on the supply current by 13 uA and it keeps 50 ps.
 ``alter`` refuses a staircase of 1,000 numbers, so the fine pass runs once
@@ -331,6 +338,18 @@ per volt, so it is 4.6/2.3 um (20 fF). The measurement code took no span when
 no chain held 2.45 GHz, which voided coverage_low at slow_cold although its
 figure is well defined. It now takes the nearest chain and prints
 ``chain_holds_channel``.
+
+5.4 Design scripts
+------------------
+
+The trial rings read their frequency from 8 to 16 ns after start, and nothing
+checked that the window had settled. Read again with a window that must hold
+its period within 0.2%, from 12 to 24 ns, the weak tails at fast_hot came out
+up to 3% faster (trials), because TAIL was still settling. Fix: the trials and
+the ring tables share one settled-frequency check, and the trials run 24 ns.
+The windows and the conclusions of section 1 did not change. ``make sizing``
+crashed at its second corner because a per-band variable reused the name of
+the interstage table. Fix: the variable was renamed.
 
 6. Corners, mismatch and crossings
 ==================================
@@ -349,6 +368,17 @@ The tail legs keep VBN minus their threshold minus the TAIL peak at 0.094 V
 at typical, 0.088 V at slow_cold and 0.098 V at fast_hot (sign-off run,
 least over the bands), a little under the 0.1 V that the sizing table asks.
 The legs stay in their linear region, and the shortfall is listed in
+signoff/pending.
+
+Other budgets of RebandRing architecture (section 5) were read from the same
+runs. The bias draws 59.4 to 60.3 uA against 60 uA, VBN settles within 1 mV 17.6 ns
+after enable at slow_cold against 40 ns, the IBIAS pin sits at 0.86 V at
+slow_cold and VBN carries 0.072 to 0.075 pF (corner run, mirror). The supply
+power of 2.73 mW (sign-off run) is over the 2.3 mW budget, though well
+inside the 4 mW limit. VCN and VCP ripple by 27 to 46 mV and 57 to 86 mV
+peak to peak while running (corner run), but their gain to frequency was not
+measured, so the 0.1% budget is not yet judged. The VCTRL ripple at the pin
+and the ring_core current were not measured. These are listed in
 signoff/pending.
 
 6.2 Mismatch

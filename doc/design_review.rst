@@ -40,7 +40,7 @@ table gives each fix as it now stands.
                                                                                                                   least 0.088 V
    DR-7    TAIL ripple takes the legs out of saturation  major      Superseded: the legs are linear and TAIL has  sign-off run, TAIL peak per band printed
                                                                     no capacitor (DR-13)
-   DR-8    Reference diode lacks the unit switch drop    major      The replica leg has copies of both series     corner run, mirror: each unit 0.986 to 0.999 of n x
+   DR-8    Reference diode lacks the unit switch drop    major      The replica leg has copies of both series     corner run, mirror: each unit 0.987 to 1.000 of n x
                                                                     switches of a leg                             IBIAS, met
    DR-9    measure.py accepts a truncated record         major      Intended stop, bands and steps checked        pytest cases for cut and truncated records, pass
    DR-10   CI time half the real figure                  major      CPU time per testbench recorded; tuning       README section 6, CPU time per run and CI wall time
@@ -75,7 +75,7 @@ DR-26 to DR-34 by arithmetic on the revised plan and by trial rings.
                                                                     ns after enable, halves within 0.1%           pytest case for a moving window, pass
    DR-17   Supply power accepted any frequency           major      Power testbench fails outside 2.45 GHz +-     corner run, 2.73 mW in band 7 at 0.988 V, met;
                                                                     0.5%, prints band and VCTRL                   pytest case off frequency, pass
-   DR-18   The kick ended on delay and overshot          major      Proportional kick that ends on level below    corner run, mirror: kick ends 13.8 to 16.3 ns after
+   DR-18   The kick ended on delay and overshot          major      Proportional kick that ends on level below    corner run, mirror: kick ends 13.1 to 15.9 ns after
                                                                     the final VBN                                 enable, no overshoot, met; 9 mV on VBC at one
                                                                                                                   crossing (design notes 6.3)
    DR-19   Bias ripple reported on VBN alone             moderate   wakeup prints VBN, VBC, VCN and VCP ripple    corner run, VBN 37 to 38 mV, VBC 0.8 to 0.9 mV, VCN
@@ -97,8 +97,9 @@ DR-26 to DR-34 by arithmetic on the revised plan and by trial rings.
    DR-28   Kvco peaks at the band bottom, 0.2 V steps    blocking   25 mV steps between 2.3 and 2.6 GHz;          sign-off run, peak Kvco per band printed; kvco met
            hide it                                                  relative slope predicted at most 0.37 per     at typical and fast_hot
                                                                     volt
-   DR-29   A 1 mV VBN ripple budget breaks wake-up       major      No ripple budget, 0.11 pF on VBN, kick        corner run, mirror: residual 0.2 mV below the final
-                                                                    residual printed                              VBN at slow_cold, met
+   DR-29   A 1 mV VBN ripple budget breaks wake-up       major      No ripple budget, VBN capacitance and kick    corner run, mirror: 0.072 to 0.075 pF on VBN,
+                                                                    residual printed                              residual 0.2 mV below the final VBN at slow_cold,
+                                                                                                                  met
    DR-30   Symmetric power-down state can start in-      major      Not as planned: every output pulled high,     sign-off run, first full swing 3.1 to 5.0 ns after
            phase                                                    TAP released last by the TAIL level (B-1)     enable; wake_up met at every corner
    DR-31   IBIAS pin has no compliance at slow_cold      major      IBIAS enters an NMOS diode                    corner run, mirror: pin 0.86 V at slow_cold (at most
@@ -133,7 +134,7 @@ architecture_review stays in signoff/pending.
    B-3     A band pin high in power-down leaks through   major      A second series switch on EN in every leg     corner run, power_down 0.125 uA at fast_hot
            its legs                                                 and in the replica
    B-4     The driver mirrors leak 19 uA at fast_hot in  major      A supply switch on the mirrors                corner run, power_down; planted fault
-           power-down                                                                                             driver_supply_switch_always_on
+           power-down (development run)                                                                           driver_supply_switch_always_on
    B-5     The driver does not reach the rails (DR-14)   moderate   Kept: the law is flat below 0.45 V and VCN    tables; kvco met, coverage not set by the window
                                                                     stops 0.16 V below VDD
    B-6     The replica drain follows XRES, not IBIAS     moderate   XRES sized at fast_hot for band 0             corner run, mirror: 0.105 to 0.130 V

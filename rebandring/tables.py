@@ -445,6 +445,20 @@ def ring_deck(corner_name, vctrl, legs, vbn, short=False):
     return "\n".join(lines) + "\n"
 
 
+def settled_frequency(folder, window_time, node, level, swing):
+    """Frequency of a ring node over a window, which must swing and hold its period."""
+    rising = crossings(window_time, node, level)
+    if node.max() - node.min() < swing or len(rising) < 10:
+        raise TableError(f"{folder}: the ring does not oscillate over the last "
+                         f"{(window_time[-1] - window_time[0]) * 1e9:.3g} ns")
+    periods = np.diff(rising)
+    half = len(periods) // 2
+    drift = periods[half:].mean() / periods[:half].mean() - 1
+    if abs(drift) > 2e-3:
+        raise TableError(f"{folder}: period still moves by {drift * 100:.2f}% across the window")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
 def ring_row(corner_name, vctrl, legs, vbn, offset, short=False):
     label = "short" if short else f"{vctrl:.2f}"
     folder = f"ring_{corner_name}_{label}_{legs}_{offset * 1e3:+.0f}"
@@ -461,16 +475,7 @@ def ring_row(corner_name, vctrl, legs, vbn, offset, short=False):
     tail_mean = np.trapezoid(tail, window_time) / (window_time[-1] - window_time[0])
 
     vdd = CORNERS[corner_name].vdd
-    rising = crossings(window_time, out, vdd / 2)
-    if out.max() - out.min() < 0.8 * vdd or len(rising) < 10:
-        raise TableError(f"{folder}: the output does not oscillate over the last "
-                         f"{RING_WINDOW * 1e9:g} ns")
-    periods = np.diff(rising)
-    half = len(periods) // 2
-    drift = periods[half:].mean() / periods[:half].mean() - 1
-    if abs(drift) > 2e-3:
-        raise TableError(f"{folder}: period still moves by {drift * 100:.2f}% across the window")
-    frequency = (len(rising) - 1) / (rising[-1] - rising[0])
+    frequency = settled_frequency(folder, window_time, out, vdd / 2, 0.8 * vdd)
     conductance = legs * IBIAS / REPLICA_DRAIN
     return [corner_name, label, legs, number(conductance * 1e3, 4), number(vbn + offset, 4),
             number(frequency / 1e9, 5), number(tail.min(), 4), number(tail_mean, 4), number(tail.max(), 4)]

@@ -8,8 +8,8 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 
-from rebandring.measure import crossings
-from rebandring.tables import CORNERS, TABLES, TableError, header, junctions, read_columns, simulate, write_table
+from rebandring.tables import (CORNERS, TABLES, TableError, control, header, junctions, read_columns,
+                               settled_frequency, simulate, write_table)
 
 # ----------------------------------------------------------------------------
 # Trial points
@@ -33,8 +33,8 @@ STRONG_LEGS = 80
 WEAK_LEGS   = [3, 6, 12]
 LEG         = "w=0.6 l=0.3 " + junctions(0.6) + " nf=1"
 SWITCH      = "w=3 l=0.15 " + junctions(3) + " nf=1"
-STOP        = 16e-9
-WINDOW      = 8e-9
+STOP        = 24e-9
+WINDOW      = 12e-9
 STEP        = 2e-12
 WORKERS     = 4
 
@@ -74,15 +74,7 @@ def trial_deck(trial, corner_name, legs, gate_on, vbn):
                   f"xenable{index} enable{index} vdd 0 0 sky130_fd_pr__nfet_01v8 {SWITCH}"]
     lines += [
         f".ic v(g0)={vdd} v(g1)=0",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save v(d2) v(tail)",
-        f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-        "wrdata trial.txt v(d2) v(tail)",
-        ".endc",
-        ".end",
+        *control("save v(d2) v(tail)", f"tran {STEP:g} {STOP:g} 0 {STEP:g}", "wrdata trial.txt v(d2) v(tail)"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -93,10 +85,12 @@ def trial_frequency(trial, corner_name, legs, gate_on, vbn):
     data = read_columns(path)
     inside = data["time"] >= STOP - WINDOW
     node = data["v(d2)"][inside]
-    rising = crossings(data["time"][inside], node, (node.max() + node.min()) / 2)
-    if len(rising) < 6:
-        raise TableError(f"{folder}: the ring does not oscillate")
-    return (len(rising) - 1) / (rising[-1] - rising[0]), float(data["v(tail)"][inside].max())
+
+    # A weak tail holds the inverter's low level up, so the crossing level
+    # follows the node's own swing.
+    middle = (node.max() + node.min()) / 2
+    frequency = settled_frequency(folder, data["time"][inside], node, middle, 0.2 * CORNERS[corner_name].vdd)
+    return frequency, float(data["v(tail)"][inside].max())
 
 
 # ============================================================================

@@ -284,13 +284,6 @@ def test_tuning_missing_step_raises(tmp_path, band, vctrl, passing, message):
         measure.measure("tuning", deck, tmp_path)
 
 
-def test_tuning_missing_fine_record_raises(tmp_path):
-    deck = synth.write_tuning(tmp_path)
-    (tmp_path / "tuning_fine_b3.txt").unlink()
-    with pytest.raises(RecordError, match="tuning_fine_b3.txt: cannot read record"):
-        measure.measure("tuning", deck, tmp_path)
-
-
 @pytest.mark.parametrize("name, value, message", [
     ("v_fine", "50m", "v_fine"), ("v_hi", "1.65", "v_hi"), ("t_enable", "500n", "power-down"),
 ])
@@ -664,16 +657,16 @@ def test_garbled_step_table_raises(tmp_path):
         measure.measure("tuning", deck, tmp_path)
 
 
-def test_missing_records_raise(tmp_path):
-    deck = synth.write_wakeup(tmp_path)
-    (tmp_path / "wakeup.txt").unlink()
-    with pytest.raises(RecordError, match="cannot read record"):
-        measure.measure("wakeup", deck, tmp_path)
-
-    deck = synth.write_powerdown(tmp_path)
-    (tmp_path / "powerdown_low.txt").unlink()
-    with pytest.raises(RecordError, match="powerdown_low"):
-        measure.measure("powerdown", deck, tmp_path)
+@pytest.mark.parametrize("bench, record, message", [
+    ("wakeup", "wakeup.txt", "wakeup.txt: cannot read record"),
+    ("powerdown", "powerdown_low.txt", "powerdown_low"),
+    ("tuning", "tuning_fine_b3.txt", "tuning_fine_b3.txt: cannot read record"),
+])
+def test_missing_records_raise(tmp_path, bench, record, message):
+    deck = getattr(synth, f"write_{bench}")(tmp_path)
+    (tmp_path / record).unlink()
+    with pytest.raises(RecordError, match=message):
+        measure.measure(bench, deck, tmp_path)
 
 
 @pytest.mark.parametrize("params, message", [

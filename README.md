@@ -109,7 +109,7 @@ The table gives every row of the specification at the three corners, with the ru
 
 (1) No band reaches the ISM band at slow_cold, so no tuning gain is defined there, and the row has no figure.
 
-coverage_high misses at slow_cold, where band 7 at 1.6 V reaches 1.821 GHz against 2.55 GHz. doc/design_notes.rst, section 1.4, gives the analysis and the three recorded attempts. kvco has no figure at slow_cold for the same reason. coverage_low_mismatch misses at fast_hot because the bias mismatch moves band 0 by about 4%, and section 6.2 of the notes gives its three attempts. These rows stay in signoff/pending. The supply power is taken in band 7 at VCTRL 0.988 V and 2.449 GHz. Frequencies read about 0.3% low because of the simulator's time step (design notes, section 5.3).
+coverage_high misses at slow_cold, where band 7 at 1.6 V reaches 1.821 GHz against 2.55 GHz (mismatch run, nominal slow_cold). doc/design_notes.rst, section 1.4, gives the analysis and the three recorded attempts. kvco has no figure at slow_cold for the same reason. coverage_low_mismatch misses at fast_hot because the bias mismatch moves band 0 by about 4% (mismatch run), and section 6.2 of the notes gives its three attempts. These rows stay in signoff/pending. The supply power is taken in band 7 at VCTRL 0.988 V and 2.449 GHz (sign-off run). Frequencies read about 0.3% low because of the simulator's time step (design notes, section 5.2).
 
 ## 6. Run time
 
