@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff tables sizing trials crossings
+.PHONY: check test signoff tables sizing trials crossings layout pictures
 
 # ----------------------------------------------------------------------------
 # Verification
@@ -15,7 +15,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole. SIGNOFF OPEN exits 0, FAIL and ERROR do not.
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -40,3 +40,13 @@ crossings:
 	signoff sim benches/crossings.toml edges wakeup powerdown mirror buffer \
 	  --corner slow_hot,fast_hot_low_supply,slow_cold_passives_low,fast_hot_passives_high \
 	  --samples 0 -j 4 --out build/crossings
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/vco_core.py
+
+# Pictures for the documents, from the built GDS; needs the klayout module
+pictures: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/gds/vco_core.gds doc/vco_core_layout.png

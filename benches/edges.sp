@@ -2,7 +2,6 @@
 * ============================================================================
 * edges.sp   band ends, coverage and overlap
 * ============================================================================
-.include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
 * ----------------------------------------------------------------------------
@@ -12,12 +11,12 @@
 * t_first + k*t_step, and is read over its last t_step - t_settle.
 .param vdd      = 1.8
 .param t_enable = 2n
-.param t_first  = 120n
-.param t_step   = 28n
-.param t_settle = 20n
+.param t_first  = 140n
+.param t_step   = 36n
+.param t_settle = 24n
 .param v_lo     = 0.2
 .param v_hi     = 1.6
-.param t_stop   = 570n
+.param t_stop   = 718n
 
 .csparam supply_level = {vdd}
 .csparam t_first      = {t_first}

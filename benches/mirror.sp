@@ -2,6 +2,8 @@ mirror bias_mirror and band_bank, start-up kick, unit ratios and power-down
 * ============================================================================
 * mirror.sp   bias mirror and band bank testbench
 * ============================================================================
+* The schematic bank loads VBN here, since the drawn one sits inside vco_core.
+.include $ROOT/cells/band_bank.spice
 .param ibias_nominal=20u
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 * ============================================================================
 * power.sp   supply power at 2.45 GHz, typical
 * ============================================================================
-.include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 * ============================================================================
 * powerdown.sp   supply current with EN low after running
 * ============================================================================
-.include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
 * ----------------------------------------------------------------------------

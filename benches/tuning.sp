@@ -2,7 +2,6 @@
 * ============================================================================
 * tuning.sp   tuning gain, start-up and tail margin per band
 * ============================================================================
-.include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
 * ----------------------------------------------------------------------------
@@ -11,11 +10,11 @@
 * coarse pass, after 1 us of power-down
 .param vdd           = 1.8
 .param t_enable      = 1u
-.param t_first       = 1.1u
-.param t_settle_band = 20n
+.param t_first       = 1.15u
+.param t_settle_band = 26n
 .param t_settle_low  = 14n
 .param t_settle      = 10n
-.param t_window      = 8n
+.param t_window      = 10n
 .param v_lo          = 0.2
 .param v_hi          = 1.6
 .param v_coarse      = 0.2

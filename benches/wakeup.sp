@@ -2,7 +2,6 @@
 * ============================================================================
 * wakeup.sp   wake-up settling, swing, duty and bias ripple
 * ============================================================================
-.include $ROOT/cells/vco_core.spice
 .include $ROOT/cells/rebandring.spice
 
 * ----------------------------------------------------------------------------
@@ -61,7 +60,7 @@ XDUT    vdd 0 en band0 band1 band2 vctrl ibias out rebandring
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out vdd en band0 band1 band2 xdut.tap xdut.xcore.tail xdut.vbn xdut.vbc xdut.xcore.xring.vcn xdut.xcore.xring.vcp xdut.xbias.kick
+save out vdd en band0 band1 band2 xdut.tap xdut.xcore.tail xdut.vbn xdut.vbc xdut.xcore.xring_vcn xdut.xcore.xring_vcp xdut.xbias.kick
 
 * ----------------------------------------------------------------------------
 * Band search at 0.9 V, bisection on the code
@@ -139,8 +138,8 @@ let tap = xdut.tap
 let tail = xdut.xcore.tail
 let vbn = xdut.vbn
 let vbc = xdut.vbc
-let vcn = xdut.xcore.xring.vcn
-let vcp = xdut.xcore.xring.vcp
+let vcn = xdut.xcore.xring_vcn
+let vcp = xdut.xcore.xring_vcp
 let kick = xdut.xbias.kick
 wrdata wakeup.txt out vdd en tap tail vbn vbc vcn vcp kick band0 band1 band2
 echo band_searched $best_code

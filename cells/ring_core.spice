@@ -12,27 +12,25 @@
 .subckt ring_stage IN DRAIN OUT VDD VSS TAIL VCN VCP
 
 * inverter
-XP   DRAIN IN   VDD   VDD sky130_fd_pr__pfet_01v8     w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 nf=1  $ three times XN, fast rise so the tail sets the span
+XPA  DRAIN IN   VDD   VDD sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 ad=1.305 as=0.63 pd=9.58  ps=4.78  nf=1  $ three fingers, three times XN, fast rise so the tail sets the span; shared strips count half to each finger
+XPB  DRAIN IN   VDD   VDD sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 ad=0.63 as=0.63 pd=4.78  ps=4.78  nf=1
+XPC  DRAIN IN   VDD   VDD sky130_fd_pr__pfet_01v8     w=4.5  l=0.15 ad=0.63 as=1.305 pd=4.78  ps=9.58  nf=1
 XN   DRAIN IN   TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58  ps=9.58  nf=1  $ low threshold, speed at slow_cold
 
 * transmission gate
-XTN  DRAIN VCN  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ passes falling edges
-XTP  DRAIN VCP  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ passes rising edges, three times XTN
+XTN  DRAIN VCN  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.168 as=0.168 pd=1.48  ps=1.48  nf=1  $ passes falling edges
+XTP  DRAIN VCP  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=0.504 as=0.504 pd=3.88  ps=3.88  nf=1  $ passes rising edges, three times XTN
 
 * channel charge holders, drain side
-XHND DRAIN VCP  DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ equal to XTN
-XHPD DRAIN VCN  DRAIN VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ equal to XTP
+XHND DRAIN VCP  DRAIN VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.168 pd=2.98  ps=1.48  nf=1  $ equal to XTN
+XHPD DRAIN VCN  DRAIN VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=0.504 pd=7.78  ps=3.88  nf=1  $ equal to XTP
 
 * channel charge holders, output side
-XHNO OUT   VCP  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  nf=1  $ equal to XTN
-XHPO OUT   VCN  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=1.044 as=1.044 pd=7.78  ps=7.78  nf=1  $ equal to XTP
+XHNO OUT   VCP  OUT   VSS sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.15 ad=0.168 as=0.348 pd=1.48  ps=2.98  nf=1  $ equal to XTN
+XHPO OUT   VCN  OUT   VDD sky130_fd_pr__pfet_01v8     w=3.6  l=0.15 ad=0.504 as=1.044 pd=3.88  ps=7.78  nf=1  $ equal to XTP
 
 * off-state bound
-XR   DRAIN OUT  sky130_fd_pr__res_generic_po w=0.35 l=6                                                          $ 0.98 kohm, sets band 0 at fast_hot
-
-* wire and poly-to-substrate estimates
-CWD  DRAIN VSS  2f
-CWO  OUT   VSS  2f
+XR   DRAIN OUT  sky130_fd_pr__res_generic_po w=0.35 l=6                                                          $ 0.98 kohm, sets band 0 at fast_hot, drawn as two 3 um strips in series
 
 .ends ring_stage
 
@@ -41,45 +39,33 @@ CWO  OUT   VSS  2f
 * ----------------------------------------------------------------------------
 * Copy of the output buffer's input network, so stages 1 and 2 see the load
 * of stage 3. tests/test_cells.py holds it equal to buffer_input device for
-* device. STAGE2 keeps only its wire load, which moves the load on IN by
-* under 0.2 %.
+* device. The buffer's wire-load capacitors are left out, because the
+* extraction of the drawn dummy gives them. The dummy's second stage drives
+* no third one, which moves the load on IN by under 0.2 %.
 .subckt ring_dummy VDD VSS EN IN
 
 * coupling, top plate (c0) on IN, m3 bottom plate (c1) on GATE
 XCIN  IN     GATE              sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-CBOT  GATE   VSS    0.5f
-CWG   GATE   VSS    0.5f
 
 * first inverter, signal finger
 XP1   STAGE1 GATE   VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
 XN1   STAGE1 GATE   FOOT1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XF1   FOOT1  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
 XU1   STAGE1 EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-CW1   STAGE1 VSS    1f
 
 * first inverter, bias finger
 XPB   BIAS   GATE   VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
 XNB   BIAS   GATE   FOOTB  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XFB   FOOTB  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
 XUB   BIAS   EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-CWB   BIAS   VSS    1f
 
 * feedback, 99.5 kohm in six strips of res_high_po
 XR1   GATE   LINE1  VSS        sky130_fd_pr__res_high_po w=0.35 l=2
 XR2   LINE1  LINE2  VSS        sky130_fd_pr__res_high_po w=0.35 l=4
 XR3   LINE2  LINE3  VSS        sky130_fd_pr__res_high_po w=0.35 l=8
 XR4   LINE3  LINE4  VSS        sky130_fd_pr__res_high_po w=0.35 l=16
-XR5   LINE4  LINE5  VSS        sky130_fd_pr__res_high_po w=0.35 l=32
-XR6   LINE5  BIAS   VSS        sky130_fd_pr__res_high_po w=0.35 l=32
-
-* poly edges to substrate, 0.11 fF/um, half of each strip at each end
-CP0   GATE   VSS    0.23f
-CP1   LINE1  VSS    0.56f
-CP2   LINE2  VSS    0.89f
-CP3   LINE3  VSS    1.56f
-CP4   LINE4  VSS    2.88f
-CP5   LINE5  VSS    3.77f
-CP6   BIAS   VSS    1.88f
+XR5   LINE4  LINE5  VSS        sky130_fd_pr__res_high_po w=0.35 l=32  $ drawn as two 16 um strips in series
+XR6   LINE5  BIAS   VSS        sky130_fd_pr__res_high_po w=0.35 l=32  $ drawn as two 16 um strips in series
 
 * second stage, two copies of the first so its threshold matches STAGE1's centre
 XP2A  STAGE2 STAGE1 VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nf=1
@@ -89,7 +75,6 @@ XP2B  STAGE2 STAGE1 VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18
 XN2B  STAGE2 STAGE1 FOOT2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XF2B  FOOT2  EN     VSS    VSS sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 nf=1
 XU2   STAGE2 EN     VDD    VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-CW2   STAGE2 VSS    1f
 .ends ring_dummy
 
 * ----------------------------------------------------------------------------
@@ -108,7 +93,7 @@ CW2   STAGE2 VSS    1f
 
 * transconductor
 XGM  GM     VCTRL SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=6   l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58 nf=1  $ low threshold, tuning from 0.45 V
-XRS  SOURCE GMSW  sky130_fd_pr__res_generic_po w=0.35 l=38                                                         $ 6.2 kohm, gain about 2.3
+XRS  SOURCE GMSW  sky130_fd_pr__res_generic_po w=0.35 l=38                                                         $ 6.2 kohm, gain about 2.3, drawn as four 9.5 um strips in series
 XGSW GMSW   EN    VSS    VSS sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1  $ power-down switch
 
 * trickle, keeps the mirrors out of weak inversion below threshold
@@ -124,17 +109,35 @@ XTK8 TRICKLE7 EN VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.
 * mirror supply, cut in power-down
 * An off low-threshold PMOS leaks about 0.2 uA/um at fast_hot, and the
 * mirrors leaked 19 uA there with their sources on VDD.
-XMSW MIRROR ENB   VDD    VDD sky130_fd_pr__pfet_01v8     w=64  l=0.18 ad=18.56 as=18.56 pd=128.6 ps=128.6 nf=1  $ 8 mV at full current
+XMSW1 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ eight fingers, 8 mV at full current
+XMSW2 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW3 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW4 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW5 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW6 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW7 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XMSW8 MIRROR ENB    VDD    VDD sky130_fd_pr__pfet_01v8     w=8   l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
 
 * VCN, copy into a load to VSS
-XPD  GM     GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ wide for XGM headroom, short for speed
-XPN  VCN    GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ equal to XPD
-XRN  VCN    VSS   sky130_fd_pr__res_generic_po w=0.35 l=167                                                        $ 27.4 kohm
+XPD1  GM     GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ four fingers, wide for XGM headroom, short for speed
+XPD2  GM     GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPD3  GM     GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPD4  GM     GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPN1  VCN    GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ equal to XPD
+XPN2  VCN    GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPN3  VCN    GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPN4  VCN    GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XRN  VCN    VSS   sky130_fd_pr__res_generic_po w=0.35 l=167                                                        $ 27.4 kohm, drawn as ten 16.7 um strips in series
 
 * VCP, copy into a load to VDD
-XPP  NDIODE GM    MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ equal to XPD
-XND  NDIODE NDIODE VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1  $ pulls VCP to 0.05 V
-XNP  VCP    NDIODE VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1  $ equal to XND
+XPP1  NDIODE GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ equal to XPD
+XPP2  NDIODE GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPP3  NDIODE GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XPP4  NDIODE GM     MIRROR VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XND1  NDIODE NDIODE VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ two fingers, pulls VCP to 0.05 V
+XND2  NDIODE NDIODE VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
+XNP1  VCP    NDIODE VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ equal to XND
+XNP2  VCP    NDIODE VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1
 XRP  VDD    VCP   sky130_fd_pr__res_generic_po w=0.35 l=167                                                        $ 27.4 kohm, equal to XRN
 
 .ends ring_driver

@@ -4,7 +4,9 @@ RebandRing design notes
 
 These notes record how the voltage-mode ring of milestone 0.2 was sized, the
 failures met on the way with their causes and fixes, and the rows still
-missed. Figures are from the schematic with estimated wire loads. Each figure
+missed. Sections 1 to 7 give figures from the schematic with estimated wire
+loads, made on commit e100c7e, and section 9 gives those of the drawn core,
+from its capacitance-only extraction. Each figure
 names its run, as listed in section 4 of the README: *trials* and *tables*
 are the design tables, *sign-off run* is ``signoff run`` of the committed
 project, *corner run*, *mismatch run*, *buffer run* and *crossings run* are
@@ -799,3 +801,161 @@ The units read alike because the testbench runs without mismatch. In the
 running macro VBN picks up ripple from TAIL through the legs, so the
 wake-up testbench reports ``vbn_ripple_mv`` and gives ``vbn_settle_ns`` only
 when VBN holds 0.5 mV over the final fifth of its record.
+
+
+9. Drawn core
+=============
+
+9.1 Floorplan
+-------------
+
+vco_core is drawn by layout/vco_core.py (``make layout``), which reads every
+device size from cells/ring_core.spice and cells/band_bank.spice, so the
+drawing follows the netlist and LVS checks the wiring. From the bottom, the
+cell holds the band bank, the three ring stages, the buffer-input dummies'
+couplings, an NMOS and a PMOS row with the gate driver, the power-down logic
+and the dummies' PMOS, a row with the trickle chain and the dummies' NMOS,
+and a row of poly resistors for the driver and the dummies. Outside the ring
+stages, every row routes through met2 tracks beside it, one per net, and
+met3 spines join the tracks of a net in different rows.
+
+The band units stand in one row in common-centroid order (dummy, base 1,
+base 2, band 2, base 3, band 2, band 1, band 0, band 1, band 2, base 4, band
+2, base 5, base 6, dummy), so each group's centroid is the row's centre,
+inside a closed substrate guard ring. Each ring stage is a cell of its own,
+and the three are placed by the same code 7.6 um apart. In a stage the NMOS
+stand under the PMOS, and the drains and outputs cross the 3.9 um gap
+between them in straight met1. The gap holds the stage's drain bus and the
+three ring links in met2. Every link spans the three stages between a drain
+bus and a VSS shield at the same spacing, so link k carries stage k's output
+to stage k+1 over the same length for every k. The inverter's three PMOS
+fingers and its NMOS share one gate poly, contacted once at the west end of
+a bar under the fingers. TAIL is a 1 um met2 strap under the stages, joined
+to the bank's TAIL strap by one 1 um met3 strap per stage. The dummies'
+couplings sit over the stages, each on a met3 riser from its stage's drain
+bus, and TAP has the same riser and top-plate wire, labelled where the
+buffer's coupling attaches at the level above.
+
+The drawing departs from the plan in three places, each written beside the
+device in the netlist. Each stage's interstage resistor is drawn in its own
+stage cell, as two 3 um strips in series hanging from the gap, and not with
+the other two in one array with dummies: an array had to be reached by
+tracks across the stages, which cost the most capacitance in the first
+attempt of section 9.2, while in its own cell every resistor has the same
+neighbours and the same short wiring. Long resistors are strips in series
+(the driver's loads ten of 16.7 um, its degeneration four of 9.5 um, the
+dummies' 32 um strips two of 16 um), which LVS merges into the netlist's one
+device. The large transistors are fingers, each an instance of its own: the
+ring PMOS three of 4.5 um, the driver's supply switch eight of 8 um, its
+mirrors four of 8 um each and its NMOS two of 8 um. Where fingers share a
+strip, the netlist gives each finger half of it in ad, as, pd and ps.
+
+The cell measures {area} um2 (core run), against the 5,000 um2 that the plan
+budgets, and stays in the budgets row of signoff/pending.
+
+9.2 Extraction takes a quarter of the ring's speed
+---------------------------------------------------
+
+The schematic carried an estimate of 2 fF of wire on each ring node, and
+DR-33 asked for 1.5 fF. The drawn ring carries several times that, and the
+stage wiring was drawn three times (development runs of the core testbench
+on earlier drawings, band 7 at VCTRL 1.6 V on an ideal bias).
+
+.. table:: Wiring capacitance on the ring nodes and the top frequency, per drawing.
+
+   =========================================  =============  =============  ================
+   Drawing                                    links (fF)     drains (fF)    top, typical
+   =========================================  =============  =============  ================
+   1. stages in the channel rows, every ring  39.0 to 39.7   25.1 to 27.4   1.08 GHz
+      track across the stages and the array
+   2. the same, each track only as long as    19.8 to 25.4   17.5 to 19.7   1.43 GHz
+      its stubs
+   3. stacked stage cells, links in the gap   {links}   {drains}   {top_typ} GHz
+   =========================================  =============  =============  ================
+
+In the first drawing every ring net ran in four channels joined by spines
+across both rows, and adjacent ring tracks coupled to each other. Shortening
+the tracks halved the load but left the link from stage 3 back to stage 1
+twice as long as the others, 28% apart. The stacked cells of the third
+drawing, as built, bring the links to 2% of each other and each node to a
+quarter of the first drawing. About 70% of a link's wiring is coupling to
+the other links and to the drain buses in the gap, and the largest part of a
+drain's, about 30%, is coupling to the VDD strips between the PMOS fingers
+(development run of the third drawing).
+
+Even so, each node carries about 10 fF of wire, about a quarter of its total
+load, and the whole window moves down by about a quarter: at typical the
+bands span {span_typ} GHz (sign-off run) against 1.788 to 2.562 GHz on the
+schematic with estimates. coverage_high fails at every corner, and at
+fast_hot it falls short by {ff_short} (band 7 at 1.6 V, {ff_high} GHz).
+
+9.3 Resizing tried against the extracted loads
+----------------------------------------------
+
+Before any netlist changed for good, the drawn core was resized in place and
+run on the core testbench and on the same deck with band 0 at 0.2 V
+(development runs). coverage needs band 7 at 1.6 V at typical above about
+1.1 times band 0 at 0.2 V at fast_hot.
+
+.. table:: Top at typical and bottom at fast_hot, extracted core, GHz.
+
+   ====================================  =========  ===========  =======
+   Change                                 top        bottom       ratio
+   ====================================  =========  ===========  =======
+   as drawn                              1.892      1.749        1.08
+   gate and holders twice as wide        1.623      1.362        1.19
+   gate and holders half as wide         2.043      2.034        1.00
+   ring PMOS 9 um instead of 13.5 um     1.888      1.791        1.05
+   VBN 0.13 V higher                     1.960                   
+   VBN 0.28 V higher                     2.003                   
+   gate halved and poly 9 um             1.794      1.780        1.01
+   ====================================  =========  ===========  =======
+
+The tail and the inverter barely move the top: stronger legs and a smaller
+PMOS change it by 1 to 6%. The top is set by the gate's own resistance and
+capacitance together with the holders, which double the gate's capacitance,
+so a wider gate widens the window and slows the ring, and a narrower one does
+the opposite. No change tried meets both ends, and none was kept. The next
+step is to take the extracted loads, about 10 fF on each node, into the
+ring-with-tail table and redo the frequency plan of architecture section 4
+before resizing (frequency_plan stays pending). The holders, which fixed the
+falling law of DR-34 on the schematic, are the first suspect.
+
+9.4 Schematic to extraction, per band and corner
+-------------------------------------------------
+
+The table gives, for each band, the shift of its frequency at VCTRL 0.2 and
+1.6 V from the schematic without wire estimates (schematic edges run) to the
+extracted core (sign-off run). The netlist LVS compares has no wire-load
+capacitors, so this shift is the whole wiring.
+
+{band_table}
+
+The core run reports {wiring} fF of wiring capacitance in all of vco_core,
+of which each ring link carries {links} fF, each drain {drains} fF, TAIL
+{tail} fF and VBN {vbn} fF.
+
+9.5 Testbench windows on the extracted core
+-------------------------------------------
+
+On the extracted core band 0 at 0.2 V runs at 0.93 GHz at slow_cold, and in
+the second drawing it ran below 0.75 GHz, where a 4 ns half window holds two
+periods and measure.py rightly refused it. After a band change the slow_cold
+windows also moved by 0.103 to 0.107%, just over the 0.1% settling test, and
+a 12 ns window right after enable at slow_cold moved by 0.136% (development
+runs). The edges testbench now reads 12 ns windows after 24 ns of settling,
+in 36 ns steps from 140 ns after enable. The tuning testbench reads 10 ns
+coarse windows from 150 ns after enable, with 26 ns of settling after a band
+change. Both then settle in every run at slow_cold, with and without
+mismatch (development runs).
+
+9.6 Planted layout fault
+------------------------
+
+tests/faults/dummy_unit_gate_on_vbn.patch makes the layout script draw the
+gates of the two row-end dummy units to the VBN track instead of VSS, an
+error this row could really carry, since the dummies are the only units
+whose gates leave VBN. The vco_core configuration rebuilds the layout on the
+patched copy and lvs catches it (core run). The circuit fault of milestone
+0.2 part 1 now patches the netlist and the layout script together, because
+the sign-off simulates the drawn core, and power_down still catches it.

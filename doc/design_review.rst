@@ -9,8 +9,9 @@ and their numbers are those of RebandRing design review of the architecture.
 The tables
 below give, for each finding, the case, its severity, the fix as built and
 the run or test that covers it with its result. The runs are those of
-section 4 of the README, on the schematic. A result marked pending is open
-in signoff/pending or is covered by a later milestone.
+section 4 of the README. Sections 1 to 3 quote the schematic runs of commit
+e100c7e, and section 4 the drawn core. A result marked pending is open in
+signoff/pending or is covered by a later milestone.
 
 1. Findings on the first plan
 =============================
@@ -147,3 +148,34 @@ architecture_review stays in signoff/pending.
            current                                                  poly, not IBIAS
    ======  ============================================  =========  ============================================  ====================================================
 
+
+
+4. Findings that concern the layout
+===================================
+
+The drawn core (milestone 0.2, part 2) is where the findings on wire load,
+matching and bias capacitance are tested, and where the drawing itself
+departed from the plan. The table gives each with the run on the extracted
+core.
+
+.. table:: Findings tested on the drawn core, and layout departures.
+
+   ======  ============================================  =========  ============================================  ====================================================
+   ID      Failing case                                  Severity   Fix as built                                  Covered by, result
+   ======  ============================================  =========  ============================================  ====================================================
+   DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency {top} GHz against
+           takes some back                                          gap, about 10 fF of wire per ring node        2.6 GHz, pending; sign-off run, coverage_high
+                                                                                                                  missed at every corner, pending
+   DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run, {vbn} fF of wiring on VBN in vco_core;
+                                                                    own channel                                   wake_up {wake} ns in the sign-off run, met
+   DR-30   Identical stages for a defined restart        major      Three stage cells placed by the same code,    core run, links {links} fF, drains {drains} fF;
+                                                                    links of equal length                         sign-off run, start_up and wake_up met
+   DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    sign-off run, band_overlap {overlap} at
+                                                                    dummies at both ends, guard ring              slow_cold, pending
+   L-1     An array of the three interstage resistors    moderate   Each stage's resistor in its own cell, two    core run, lvs met; design notes 9.1
+           needs tracks across the stages                           strips in series with identical wiring
+   L-2     The driver's 27.4 kohm loads are 167 um of    minor      Ten strips of 16.7 um in series, merged by    core run, lvs met
+           poly                                                     LVS into the netlist's device
+   L-3     A dummy unit drawn to VBN would match         major      Planted fault dummy_unit_gate_on_vbn          core run, faults, caught by lvs
+           nothing in simulation, only in LVS
+   ======  ============================================  =========  ============================================  ====================================================

@@ -545,7 +545,11 @@ def main():
 
     stage = read_cells(CELLS / "ring_core.spice")["ring_stage"]
     inverter = {item.name.upper(): item for item in stage}
-    pfet = f"{inverter['XP'].model} {geometry(inverter['XP'])}"
+    fingers = [inverter[name] for name in ("XPA", "XPB", "XPC")]
+    width = sum(item.params["w"] for item in fingers)
+    merged = fingers[0]._replace(params={**fingers[0].params, "w": width, "ad": 0.29 * width, "as": 0.29 * width,
+                                          "pd": 2 * (width + 0.29), "ps": 2 * (width + 0.29)})
+    pfet = f"{merged.model} {geometry(merged)}"
     nfet = f"{inverter['XN'].model} {geometry(inverter['XN'])}"
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)

@@ -10,7 +10,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 def devices(cell_file, subckt):
     return sorted((item.name.upper(), item.model, [node.upper() for node in item.nodes], item.params)
-                  for item in read_cells(CELLS / cell_file)[subckt])
+                  for item in read_cells(CELLS / cell_file)[subckt] if item.model != "capacitor")
 
 
 def test_ring_dummy_equals_buffer_input():

@@ -2,27 +2,27 @@
 
 RebandRing is a three-stage ring VCO hard macro on SKY130, the local oscillator of a duty-cycled 2.4 GHz sensor radio. Each inverter drives the next stage through a transmission gate set by VCTRL, in parallel with a res_generic_po that bounds the interstage resistance when the gate is off. The NMOS sources of the three inverters share a TAIL node with no capacitor, held by tail legs in their linear region, and a 3-bit band code selects how many legs conduct. A bias mirror sets the gate voltage of every leg (VBN) from a replica leg that carries the bench current. A CMOS buffer, AC-coupled to the ring and self-biased at its own threshold, drives the 20 fF divider input. The macro runs from 1.62 to 1.98 V over -40 to 85 C.
 
-This is milestone 0.2, part 1: every block is hand-written SPICE on the kit's devices and is simulated as a schematic with estimated wire loads. Nothing is drawn yet.
+This is milestone 0.2, part 2. The ring core and the band bank are drawn as one layout, vco_core, by a gdstk script, clean in Magic and KLayout DRC and in LVS, and every row of the macro is signed off with vco_core replaced by its capacitance-only extraction. The bias mirror and the output buffer are still schematics. The extracted core runs about a quarter slower than the schematic with its wire estimates, so the coverage rows are open (section 5).
 
 ## 1. Block diagram
 
-The signal flow is shown below. vco_core is the ring core with its band bank, which will later be drawn as one layout.
+The signal flow is shown below. vco_core, the ring core with its band bank, is the drawn part (layout/vco_core.py, picture in doc/vco_core_layout.png).
 
 ```
  IBIAS   EN          BAND[2:0]               VCTRL (10 kohm source)
    |      |              |                     |
- +-v------v-----+  VBN +-v-------------+       |
- | bias_mirror  |----->| band_bank     |       |
- | replica leg, |  VBC | base 6 units, |       |
- | cascode, kick|      | units 1, 2, 4 |       |
- +--------------+      +------+--------+       |
+ +-v------v-----+  VBN +=v=============+       |
+ | bias_mirror  |----->| band_bank     |       |      vco_core, drawn:
+ | replica leg, |  VBC | base 6 units, |       |      the double-lined
+ | cascode, kick|      | units 1, 2, 4 |       |      blocks
+ +--------------+      +======+========+       |
                               | TAIL           |
-                       +------v----------------v--+
+                       +======v================v==+
                        | ring_core                |
                        | 3 x inverter -> TG||poly |
                        | gate driver, holders,    |
                        | buffer copies            |
-                       +------------+-------------+
+                       +============+=============+
                                     | TAP
                             +-------v-------+
                             | output_buffer |----> OUT (20 fF)
@@ -45,7 +45,7 @@ The blocks are sized as follows.
 
 | Block         | Main devices                                                                      |
 |---------------|-----------------------------------------------------------------------------------|
-| ring_core     | inverters N 4.5 um (low threshold), P 13.5 um, L 0.15 um; gate N 1.2 um, P 3.6 um; poly 0.98 kohm; holders equal to the gate |
+| ring_core     | inverters N 4.5 um (low threshold), P three fingers of 4.5 um, L 0.15 um; gate N 1.2 um, P 3.6 um; poly 0.98 kohm; holders equal to the gate |
 | band_bank     | unit of 2 legs of 0.6/0.3 um, each with two series switches; base 6 units, bands 1, 2 and 4 units |
 | bias_mirror   | one replica leg at about 0.1 V, cascode at VBC, level-terminated kick             |
 | output_buffer | 2 x 2 um MIM coupling, self-biased low-threshold first inverter, tapered stages   |
@@ -60,11 +60,13 @@ The tests run pytest on the measurement code and then the same sign-off, as CI d
 
     make check
 
+`make layout` draws vco_core into build/gds/vco_core.gds, and `make signoff` runs it first. `make pictures` renders doc/vco_core_layout.png from that file with KLayout's Python module ($PYTHON_EXE).
+
 `make tables` writes the gm/ID, inverter-delay, ring-with-tail, tuning-law, replica and interstage-resistance tables under build/tables, and `make sizing` prints the band plan that those tables predict against its targets. `make trials` runs the bare trial rings at both ends of coverage, and `make crossings` runs each block's short testbenches at the crossing corners. None of these four is part of CI.
 
 ## 3. Sign-off tool
 
-The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice and the SKY130 PDK under $PDK_ROOT. Its last line decides the result: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this milestone. CI fails on SIGNOFF FAIL or SIGNOFF ERROR.
+The project needs `signoff`, the sign-off command installed on the build machine, together with ngspice and the SKY130 PDK under $PDK_ROOT. Its last line decides the result: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this milestone. CI fails on SIGNOFF FAIL or SIGNOFF ERROR. Two configurations are signed off: signoff/rebandring.toml holds every row of the specification, and signoff/vco_core.toml holds the drawn core alone, with its DRC, LVS and extraction and one row, the top frequency on an ideal bias. signoff drives Magic, netgen and KLayout for these checks. The layout script needs gdstk, which .ci/run installs with pip.
 
 ## 4. Runs
 
@@ -134,4 +136,5 @@ The CI run of commit ac7bb7c, on a clean clone with an empty HOME, took 1435 s o
 | rebandring/          | measurement code, design tables, sizing report and trials  |
 | tests/               | pytest cases for the measurement code and the cells, planted faults |
 | signoff/             | sign-off configuration, locked limits and the open items   |
-| doc/                 | design review table and design notes                       |
+| layout/              | the gdstk script that draws vco_core, and the picture renderer |
+| doc/                 | design review table, design notes and the layout picture   |
