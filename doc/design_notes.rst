@@ -850,7 +850,7 @@ ring PMOS three of 4.5 um, the driver's supply switch eight of 8 um, its
 mirrors four of 8 um each and its NMOS two of 8 um. Where fingers share a
 strip, the netlist gives each finger half of it in ad, as, pd and ps.
 
-The cell measures {area} um2 (core run), against the 5,000 um2 that the plan
+The cell measures 11,057 um2 (core run), against the 5,000 um2 that the plan
 budgets, and stays in the budgets row of signoff/pending.
 
 9.2 Extraction takes a quarter of the ring's speed
@@ -858,20 +858,19 @@ budgets, and stays in the budgets row of signoff/pending.
 
 The schematic carried an estimate of 2 fF of wire on each ring node, and
 DR-33 asked for 1.5 fF. The drawn ring carries several times that, and the
-stage wiring was drawn three times (development runs of the core testbench
-on earlier drawings, band 7 at VCTRL 1.6 V on an ideal bias).
+stage wiring was drawn three times. The table gives band 7 at VCTRL 1.6 V
+on an ideal bias: development runs of the core testbench for the first two
+drawings, and the core run for the third, as built.
 
 .. table:: Wiring capacitance on the ring nodes and the top frequency, per drawing.
 
-   =========================================  =============  =============  ================
-   Drawing                                    links (fF)     drains (fF)    top, typical
-   =========================================  =============  =============  ================
-   1. stages in the channel rows, every ring  39.0 to 39.7   25.1 to 27.4   1.08 GHz
-      track across the stages and the array
-   2. the same, each track only as long as    19.8 to 25.4   17.5 to 19.7   1.43 GHz
-      its stubs
-   3. stacked stage cells, links in the gap   {links}   {drains}   {top_typ} GHz
-   =========================================  =============  =============  ================
+   ======================================  ==============  ==============  ============
+   Drawing                                 links (fF)      drains (fF)     top (GHz)
+   ======================================  ==============  ==============  ============
+   1, channel rows, full-width tracks      39.0 to 39.7    25.1 to 27.4    1.08
+   2, channel rows, tracks cut to stubs    19.8 to 25.4    17.5 to 19.7    1.43
+   3, stacked stage cells, links in gap    9.40 to 9.60    11.04 to 11.63  1.89
+   ======================================  ==============  ==============  ============
 
 In the first drawing every ring net ran in four channels joined by spines
 across both rows, and adjacent ring tracks coupled to each other. Shortening
@@ -885,9 +884,9 @@ drain's, about 30%, is coupling to the VDD strips between the PMOS fingers
 
 Even so, each node carries about 10 fF of wire, about a quarter of its total
 load, and the whole window moves down by about a quarter: at typical the
-bands span {span_typ} GHz (sign-off run) against 1.788 to 2.562 GHz on the
+bands span 1.335 to 1.898 GHz (CI run) against 1.788 to 2.562 GHz on the
 schematic with estimates. coverage_high fails at every corner, and at
-fast_hot it falls short by {ff_short} (band 7 at 1.6 V, {ff_high} GHz).
+fast_hot it falls short by 1.1% (band 7 at 1.6 V, 2.521 GHz).
 
 9.3 Resizing tried against the extracted loads
 ----------------------------------------------
@@ -926,14 +925,27 @@ falling law of DR-34 on the schematic, are the first suspect.
 
 The table gives, for each band, the shift of its frequency at VCTRL 0.2 and
 1.6 V from the schematic without wire estimates (schematic edges run) to the
-extracted core (sign-off run). The netlist LVS compares has no wire-load
+extracted core (CI run). The netlist LVS compares has no wire-load
 capacitors, so this shift is the whole wiring.
 
-{band_table}
+.. table:: Extracted band ends in GHz (CI run), with the shift from the schematic without wire estimates (schematic edges run).
 
-The core run reports {wiring} fF of wiring capacitance in all of vco_core,
-of which each ring link carries {links} fF, each drain {drains} fF, TAIL
-{tail} fF and VBN {vbn} fF.
+   ====  ==============  ==============  ===============  ===============  ==============  ==============
+   band  typical 0.2 V   typical 1.6 V   slow_cold 0.2 V  slow_cold 1.6 V  fast_hot 0.2 V  fast_hot 1.6 V
+   ====  ==============  ==============  ===============  ===============  ==============  ==============
+   0     1.335 (-35.8%)  1.475 (-37.7%)  0.935 (-38.6%)   1.021 (-40.1%)   1.775 (-33.9%)  1.983 (-35.9%)
+   1     1.416 (-35.4%)  1.586 (-37.4%)  0.991 (-38.2%)   1.096 (-39.8%)   1.875 (-33.6%)  2.127 (-35.6%)
+   2     1.476 (-35.2%)  1.671 (-37.1%)  1.034 (-37.9%)   1.154 (-39.5%)   1.949 (-33.4%)  2.237 (-35.4%)
+   3     1.521 (-35.0%)  1.737 (-36.9%)  1.068 (-37.7%)   1.201 (-39.3%)   2.005 (-33.2%)  2.321 (-35.2%)
+   4     1.557 (-34.9%)  1.790 (-36.8%)  1.095 (-37.5%)   1.238 (-39.0%)   2.048 (-33.1%)  2.388 (-35.0%)
+   5     1.586 (-34.7%)  1.833 (-36.6%)  1.116 (-37.4%)   1.269 (-38.9%)   2.083 (-33.0%)  2.441 (-34.9%)
+   6     1.610 (-34.6%)  1.868 (-36.5%)  1.135 (-37.3%)   1.296 (-38.7%)   2.111 (-33.0%)  2.485 (-34.8%)
+   7     1.630 (-34.6%)  1.898 (-36.4%)  1.150 (-37.2%)   1.318 (-38.6%)   2.134 (-32.9%)  2.521 (-34.7%)
+   ====  ==============  ==============  ===============  ===============  ==============  ==============
+
+The core run reports 625.5 fF of wiring capacitance in all of vco_core,
+of which each ring link carries 9.40 to 9.60 fF, each drain 11.04 to 11.63 fF, TAIL
+33.6 fF and VBN 27.8 fF.
 
 9.5 Testbench windows on the extracted core
 -------------------------------------------
@@ -958,4 +970,5 @@ error this row could really carry, since the dummies are the only units
 whose gates leave VBN. The vco_core configuration rebuilds the layout on the
 patched copy and lvs catches it (core run). The circuit fault of milestone
 0.2 part 1 now patches the netlist and the layout script together, because
-the sign-off simulates the drawn core, and power_down still catches it.
+the sign-off simulates the drawn core, and power_down still catches it (CI
+run).

@@ -163,15 +163,15 @@ core.
    ======  ============================================  =========  ============================================  ====================================================
    ID      Failing case                                  Severity   Fix as built                                  Covered by, result
    ======  ============================================  =========  ============================================  ====================================================
-   DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency {top} GHz against
-           takes some back                                          gap, about 10 fF of wire per ring node        2.6 GHz, pending; sign-off run, coverage_high
+   DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency 1.89, 1.31 and 2.51 GHz
+           takes some back                                          gap, about 10 fF of wire per ring node        against 2.6 GHz, pending; CI run, coverage_high
                                                                                                                   missed at every corner, pending
-   DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run, {vbn} fF of wiring on VBN in vco_core;
-                                                                    own channel                                   wake_up {wake} ns in the sign-off run, met
-   DR-30   Identical stages for a defined restart        major      Three stage cells placed by the same code,    core run, links {links} fF, drains {drains} fF;
-                                                                    links of equal length                         sign-off run, start_up and wake_up met
-   DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    sign-off run, band_overlap {overlap} at
-                                                                    dummies at both ends, guard ring              slow_cold, pending
+   DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run, 27.8 fF of wiring on VBN in vco_core;
+                                                                    own channel                                   CI run, wake_up 20.8 to 22.8 ns, met
+   DR-30   Identical stages for a defined restart        major      Three stage cells placed by the same code,    core run, links 9.40 to 9.60 fF, drains 11.04
+                                                                    links of equal length                         to 11.63 fF; CI run, start_up and wake_up met
+   DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    CI run, band_overlap 2.94% at slow_cold,
+                                                                    dummies at both ends, guard ring              pending
    L-1     An array of the three interstage resistors    moderate   Each stage's resistor in its own cell, two    core run, lvs met; design notes 9.1
            needs tracks across the stages                           strips in series with identical wiring
    L-2     The driver's 27.4 kohm loads are 167 um of    minor      Ten strips of 16.7 um in series, merged by    core run, lvs met

@@ -70,62 +70,64 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## 4. Runs
 
-Every figure in this README and in doc/ names one of the runs below. All were made on 2026-12-25 on the blocks committed with this README, and all give schematic figures.
+Every figure in this README and in doc/ names one of the runs below, all made on 2026-12-25. The CI run gives the figures of the drawn core. The other runs are those of milestone 0.2 part 1, made on commit e100c7e on the schematic with wire estimates, and quoted in sections 1 to 7 of the design notes and sections 1 to 3 of the design review.
 
-| Run           | Command                                                                                                                   |
-|---------------|---------------------------------------------------------------------------------------------------------------------------|
-| sign-off run  | `signoff run signoff/rebandring.toml` on a clean copy of the project, which is the sign-off part of CI                    |
-| corner run    | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` |
-| mismatch run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 5`                               |
-| buffer run    | `signoff sim signoff/rebandring.toml buffer --corner typical,slow_cold,fast_hot --samples 0`                              |
-| crossings run | `make crossings`                                                                                                          |
-| tables        | `make tables` and `make sizing`                                                                                           |
-| trials        | `make trials`                                                                                                             |
-| CI run        | `.ci/run` on a clean clone, which runs pytest and the sign-off run                                                        |
+| Run                  | Command                                                                                                                   |
+|----------------------|---------------------------------------------------------------------------------------------------------------------------|
+| CI run               | `.ci/run` on a clean clone of commit c8bee11 with an empty HOME: pytest, then `signoff run` of signoff/rebandring.toml (the extracted core) and of signoff/vco_core.toml |
+| core run             | the `signoff run signoff/vco_core.toml` part of the CI run: DRC, LVS, extraction, top_frequency and the layout fault      |
+| schematic edges run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 0 --schematic`, the drawn core's netlist with no wire load |
+| sign-off run         | `signoff run signoff/rebandring.toml` on commit e100c7e, schematic                                                        |
+| corner run           | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e |
+| mismatch run         | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 5` on commit e100c7e             |
+| buffer run           | `signoff sim signoff/rebandring.toml buffer --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e            |
+| crossings run        | `make crossings` on commit e100c7e                                                                                        |
+| tables, trials       | `make tables`, `make sizing` and `make trials` on commit e100c7e                                                          |
 
-The sign-off run was made before the edges testbench took its final schedule (first step 120 ns after enable), so its edges figures are not quoted. The mismatch run, which includes the nominal corners, uses the final edges testbench. The corner run and the crossings run used the edges testbench with 35 ns steps from 100 ns after enable. The corner run is quoted here only for the other testbenches.
+A development run is a scratch deck or an earlier version of the drawing or of a testbench. CI does not repeat it, so its figures are a record, not a check.
 
 ## 5. Results
 
-The table gives every row of the specification at the three corners, with the run that made each figure. Every figure is from the transistors on the schematic, none from a model or an extracted layout. A row stated at one corner only shows its other corners in parentheses, from the corner run, for information. The mismatch rows give the worst of five fixed-seed samples at each corner.
+The table gives every row of the specification at the three corners from the CI run, with the ring core and band bank simulated from the extraction of the drawn core and the bias mirror and buffer from their schematics. A row stated at one corner only shows its other corners in parentheses, for information. The mismatch rows give the worst of five fixed-seed samples at each corner. The last column gives the schematic figure of milestone 0.2 part 1 at its binding corner (mismatch run and sign-off run of commit e100c7e).
 
-| Row                    | Limit              | typical | slow_cold | fast_hot | Run           | Status                  |
-|------------------------|--------------------|---------|-----------|----------|---------------|-------------------------|
-| coverage_low           | at most 2.35 GHz   | 1.788   | 1.289     | 2.324    | mismatch run  | met                     |
-| coverage_high          | at least 2.55 GHz  | 2.562   | 1.821     | 3.320    | mismatch run  | missed at slow_cold     |
-| band_overlap           | at least 3%        | 6.38    | 4.92      | 7.97     | mismatch run  | met                     |
-| coverage_low_mismatch  | at most 2.35 GHz   | 1.865   | 1.340     | 2.420    | mismatch run  | missed at fast_hot      |
-| coverage_high_mismatch | at least 2.55 GHz  | 2.493   | 1.779     | 3.231    | mismatch run  | missed at slow_cold and typical |
-| band_overlap_mismatch  | at least 3%        | 6.77    | 5.69      | 7.99     | mismatch run  | met                     |
-| kvco                   | at most 1.2 GHz/V  | 0.626   | none (1)  | 0.629    | sign-off run  | met, no figure at slow_cold |
-| start_up               | at most 50 ns      | 3.64    | 4.95      | 3.09     | sign-off run  | met                     |
-| wake_up                | at most 200 ns     | 16.1    | 19.4      | 21.0     | sign-off run  | met                     |
-| wake_up_fast (stretch) | at most 100 ns     | 16.1    | 19.4      | 21.0     | sign-off run  | met                     |
-| typical_frequency      | 2.35 to 2.55 GHz   | 2.409   | (1.670)   | (2.593)  | sign-off run  | met                     |
-| output_swing           | at least 90%       | 98.2    | 99.0      | 98.1     | sign-off run  | met                     |
-| output_duty            | 40 to 60%          | 53.0    | 49.7      | 53.1     | sign-off run  | met                     |
-| supply_power           | at most 4 mW       | 2.73    |           |          | sign-off run  | met                     |
-| power_down             | at most 2 uA       | (0.027) | (0.024)   | 0.125    | sign-off run  | met                     |
-| model_agreement        | at most 3%         |         |           |          |               | milestone 0.3           |
-| phase_noise (stretch)  | at most -88 dBc/Hz |         |           |          |               | milestone 0.3           |
+| Row                    | Limit              | typical | slow_cold | fast_hot | Status                              | Schematic, part 1 |
+|------------------------|--------------------|---------|-----------|----------|-------------------------------------|-------------------|
+| coverage_low           | at most 2.35 GHz   | 1.335   | 0.935     | 1.775    | met                                 | 2.324 (fast_hot)  |
+| coverage_high          | at least 2.55 GHz  | 1.898   | 1.318     | 2.521    | missed at every corner              | 2.562 (typical)   |
+| band_overlap           | at least 3%        | 4.06    | 2.94      | 5.62     | missed at slow_cold                 | 4.92 (slow_cold)  |
+| coverage_low_mismatch  | at most 2.35 GHz   | 1.417   | 0.990     | 1.881    | met                                 | 2.420 (fast_hot)  |
+| coverage_high_mismatch | at least 2.55 GHz  | 1.872   | 1.304     | 2.481    | missed at every corner              | 1.779 (slow_cold) |
+| band_overlap_mismatch  | at least 3%        | 2.52    | 1.52      | 3.95     | missed at typical and slow_cold     | 5.69 (slow_cold)  |
+| kvco                   | at most 1.2 GHz/V  | none    | none      | 0.751   | met at fast_hot, no figure (1)      | 0.629 (fast_hot)  |
+| start_up               | at most 50 ns      | 3.75    | 4.95      | 3.15  | met                                 | 4.95 (slow_cold)  |
+| wake_up                | at most 200 ns     | 20.8    | 22.8      | 21.6     | met                                 | 21.0 (fast_hot)   |
+| wake_up_fast (stretch) | at most 100 ns     | 20.8    | 22.8      | 21.6     | met                                 | 21.0 (fast_hot)   |
+| typical_frequency      | 2.35 to 2.55 GHz   | 1.790   | (1.208)   | (2.426)  | missed                              | 2.409             |
+| output_swing           | at least 90%       | 99.3    | 99.7      | 98.5     | met                                 | 98.1 (fast_hot)   |
+| output_duty            | 40 to 60%          | 52.4    | 49.7      | 53.2     | met                                 | 53.1 (fast_hot)   |
+| supply_power           | at most 4 mW       | none (2)|           |          | no figure                           | 2.73              |
+| power_down             | at most 2 uA       |         |           | 0.145    | met                                 | 0.125             |
+| top_frequency (vco_core) | at least 2.6 GHz | 1.891   | 1.312     | 2.511    | missed at every corner (core run)   |                   |
+| model_agreement        | at most 3%         |         |           |          | milestone 0.3                       |                   |
+| phase_noise (stretch)  | at most -88 dBc/Hz |         |           |          | milestone 0.3                       |                   |
 
-(1) No band reaches the ISM band at slow_cold, so no tuning gain is defined there, and the row has no figure.
+(1) No band reaches the ISM band at typical or slow_cold, so no tuning gain is defined there. (2) The power testbench searches VCTRL for 2.45 GHz, which the extracted core does not reach at typical.
 
-coverage_high misses at slow_cold, where band 7 at 1.6 V reaches 1.821 GHz against 2.55 GHz (mismatch run, nominal slow_cold). doc/design_notes.rst, section 1.4, gives the analysis and the three recorded attempts. kvco has no figure at slow_cold for the same reason. coverage_low_mismatch misses at fast_hot because the bias mismatch moves band 0 by about 4% (mismatch run), and section 6.2 of the notes gives its three attempts. These rows stay in signoff/pending. The supply power is taken in band 7 at VCTRL 0.988 V and 2.449 GHz (sign-off run). Frequencies read about 0.3% low because of the simulator's time step (design notes, section 5.2).
+The drawn core is clean in DRC (Magic's full rules and the kit's KLayout deck) and in LVS, with 214 devices and 10 ports matched, and measures 11,057 um2 against the 5,000 um2 budget (core run). Its extraction puts 9.4 to 11.6 fF of wire on each ring node, against the 2 fF that the schematic estimated, and the bands move down by about a quarter. Design notes, section 9, give the three drawings, the resizing tried, and the shift of every band at every corner. The rows missed are listed in signoff/pending with their reasons. The planted faults are caught: the layout fault by LVS, and the driver's supply switch tied on by power_down, both in the CI run.
 
 ## 6. Run time
 
-Each testbench run uses one ngspice thread. The table gives the wall time of each run in the CI run of commit ac7bb7c, from the start of its deck to its last file, with up to eight runs sharing the 8 cores, so it is close to the CPU time of a run on a loaded machine.
+Each testbench run uses one ngspice thread. The table gives the wall time of each run in the CI run, from the start of its deck to its last file, with up to eight runs sharing the 8 cores.
 
 | Testbench | Runs | Longest run        | Total  |
 |-----------|------|--------------------|--------|
-| tuning    | 3    | 1083 s (typical)   | 2314 s |
-| edges     | 18   | 190 s (fast_hot)   | 2805 s |
-| wakeup    | 3    | 278 s (fast_hot)   | 734 s  |
-| power     | 1    | 142 s (typical)    | 142 s  |
-| powerdown | 1    | 62 s (fast_hot)    | 62 s   |
+| tuning    | 3    | 1404 s (fast_hot)  | 2203 s |
+| edges     | 18   | 246 s (fast_hot)   | 3566 s |
+| wakeup    | 3    | 317 s (fast_hot)   | 776 s  |
+| power     | 1    | 140 s (typical)    | 140 s  |
+| powerdown | 1    | 68 s (fast_hot)    | 68 s   |
 
-The CI run of commit ac7bb7c, on a clean clone with an empty HOME, took 1435 s of wall time (printed by .ci/run on its last line). Of that, the spec check took 1365 s and the planted fault 62 s. The tuning testbench at typical sets the length, because signoff starts it after the first edges runs. The CI run reproduced every figure of the sign-off run.
+The CI run took 1869 s of wall time (printed by .ci/run on its last line), over the 25 minutes that the plan allows, and the overrun is listed in signoff/pending. The spec check of signoff/rebandring.toml took 1768 s, its planted fault 74 s, and the whole of signoff/vco_core.toml about 30 s. The tuning testbench at fast_hot sets the length: only there do bands lie between 2.3 and 2.6 GHz on the extracted core, so only there does it read the 25 mV steps, on a netlist with 0.63 pF of extracted wiring in about 700 capacitors, and signoff starts it after the first edges runs.
 
 ## 7. Repository
 
