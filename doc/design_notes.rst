@@ -972,3 +972,27 @@ patched copy and lvs catches it (core run). The circuit fault of milestone
 0.2 part 1 now patches the netlist and the layout script together, because
 the sign-off simulates the drawn core, and power_down still catches it (CI
 run).
+
+9.7 Failures while drawing
+--------------------------
+
+Each of these was found by DRC or LVS on a development drawing and fixed in
+the script before the core run.
+
+- Implants drawn per device left 0.02 um gaps between neighbours (nsdm.1
+  and psdm.1). Fix: one implant per row, and low-threshold implant bridged
+  across the gap between two such devices.
+- The met3 spines carried no via2 where they were narrower than 0.4 um, so
+  every bias line was open between rows. Fix: at least one via2 on every
+  crossing of the spine's own track.
+- Series strips of different lengths were joined at the pad of the second
+  strip only, which left the dummies' feedback chains open. Fix: a joint
+  that runs along the gap between the two strips to both pads.
+- The west end of the inverter's gate bar lay 0.07 um from the pull-up's
+  gate (poly.2), and the staggered gate contacts of the transmission gates
+  were 0.24 um apart in NPC (npc.2). Fix: the bar 0.15 um lower, and the
+  contacts staggered by 0.7 um.
+- The extracted netlist names inner nets flat (xring_vcn for xring.vcn), so
+  the wake-up testbench lost its VCN and VCP probes. Fix: the testbench
+  probes the extracted names, and the crossings configuration also runs the
+  drawn core.

@@ -135,41 +135,17 @@ def transistor(cell, x, y, name, flip=False, up=True):
     model, (drain, gate, source, _), params = DEVICES[name]
     w, l = params["w"], params["l"]
     left, right = (drain, source) if flip else (source, drain)
-    mirror = (lambda v: y + v) if up else (lambda v: y + w - v)
-
-    def local(layer, x0, y0, x1, y1):
-        return box(cell, layer, x + x0, mirror(y0), x + x1, mirror(y1))
-
-    local(DIFF, 0, 0, 2 * SD + l, w)
     if "lvt" in model:
         side = DIFF_GAP / 2 + 0.005
-        local(LVTN, -side, -VT_MARGIN, 2 * SD + l + side, w + VT_MARGIN)
-
-    # gate and head
-    centre = SD + l / 2
-    head = w + HEAD
-    local(POLY, SD, -ENDCAP, SD + l, head + CUT + 0.08)
-    local(POLY, centre - 0.135, head - 0.08, centre + 0.135, head + CUT + 0.08)
-    local(LICON, centre - CUT / 2, head, centre + CUT / 2, head + CUT)
-    local(NPC, centre - CUT / 2 - 0.1, head - 0.1, centre + CUT / 2 + 0.1, head + CUT + 0.1)
-    local(LI, centre - CUT / 2, head - 0.09, centre + CUT / 2, head + CUT + 0.09)
-    local(MCON, centre - CUT / 2, head, centre + CUT / 2, head + CUT)
-    local(MET1, centre - STRIP / 2, head - 0.06, centre + STRIP / 2, head + CUT + 0.06)
-    terminals = [Terminal(gate, x + centre, mirror(head + CUT / 2), mirror(head + CUT + 0.06), "gate")]
-
-    # source and drain strips
+        box(cell, LVTN, x - side, y - VT_MARGIN, x + 2 * SD + l + side, y + w + VT_MARGIN)
+    strips, centres, _ = fingers(cell, x, y, w, 1, l)
+    reach = gate_head(cell, centres[0], y + w if up else y, 1 if up else -1, 0, l)
     count = int((w - 0.12 - CUT) / CUT_PITCH + 1e-6) + 1
     first = (w - (count - 1) * CUT_PITCH - CUT) / 2
-    for net, column in ((left, SD - GATE_GAP - CUT / 2), (right, SD + l + GATE_GAP + CUT / 2)):
-        for k in range(count):
-            y0 = first + k * CUT_PITCH
-            local(LICON, column - CUT / 2, y0, column + CUT / 2, y0 + CUT)
-            local(MCON, column - CUT / 2, y0, column + CUT / 2, y0 + CUT)
-        top = first + (count - 1) * CUT_PITCH + CUT
-        local(LI, column - CUT / 2, first - 0.09, column + CUT / 2, top + 0.09)
-        local(MET1, column - STRIP / 2, first - 0.06, column + STRIP / 2, top + 0.06)
-        strip = sorted((mirror(first - 0.06), mirror(top + 0.06)))
-        terminals.append(Terminal(net, x + column, strip, mirror(first - 0.06), "sd"))
+    ends = (y + first - 0.06, y + w - first + 0.06)
+    terminals = [Terminal(gate, centres[0], None, reach, "gate")]
+    for net, column in zip((left, right), strips):
+        terminals.append(Terminal(net, column, ends, ends[0] if up else ends[1], "sd"))
     return terminals, 2 * SD + l
 
 
@@ -191,12 +167,10 @@ def slot_height(slot):
     return max(WIDE.get(net, TRACK) for net in slot) + TRACK_GAP
 
 
-def stub(cell, terminal, y_track, width=STRIP):
-    reach, x = terminal.reach, terminal.x
-    end = y_track - 0.16 if y_track < reach else y_track + 0.16
-    box(cell, MET1, x - width / 2, reach, x + width / 2, end)
-    cut(cell, VIA1, x, y_track, 0.15)
-    SPANS.setdefault((terminal.net, y_track), []).append(x)
+def stub(cell, terminal, y_track):
+    end = y_track - 0.16 if y_track < terminal.reach else y_track + 0.16
+    drop(cell, terminal.x, terminal.reach, end, y_track)
+    SPANS.setdefault((terminal.net, y_track), []).append(terminal.x)
 
 
 def channel(cell, slots, start, direction):
