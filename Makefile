@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff tables sizing trials crossings layout pictures
+.PHONY: check test signoff tables sizing trials extracted crossings layout pictures
 
 # ----------------------------------------------------------------------------
 # Verification
@@ -34,6 +34,13 @@ sizing:
 
 trials:
 	$(PYTHON) -m rebandring.trials
+
+# Resizing trials on the extracted core, from the core testbench's runs.
+# signoff sim exits 1 while top_frequency is missed, so its status is
+# ignored, and the trials refuse a corner whose run left no netlist.
+extracted: layout
+	-signoff sim signoff/vco_core.toml core --corner typical,slow_cold,fast_hot
+	$(PYTHON) -m rebandring.extracted
 
 # Block benches once at the crossing corners, outside CI
 crossings:

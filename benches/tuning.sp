@@ -19,7 +19,11 @@
 .param v_hi          = 1.6
 .param v_coarse      = 0.2
 
-* fine pass, one run per band that comes near the ISM band
+* fine pass, one run per band that comes near the ISM band, started by
+* rebandring.tuning with the band, first level and step count set here
+.param fine_band     = -1
+.param fine_start    = 0
+.param fine_count    = 0
 .param t_fine_enable = 2n
 .param t_fine_first  = 122n
 .param t_fine_settle = 6n
@@ -42,6 +46,9 @@
 .csparam v_lo          = {v_lo}
 .csparam v_hi          = {v_hi}
 .csparam v_coarse      = {v_coarse}
+.csparam fine_band     = {fine_band}
+.csparam fine_start    = {fine_start}
+.csparam fine_count    = {fine_count}
 .csparam t_fine_enable = {t_fine_enable}
 .csparam t_fine_first  = {t_fine_first}
 .csparam t_fine_settle = {t_fine_settle}
@@ -98,6 +105,7 @@ save out vdd vctrl en band0 band1 band2 vth xdut.xcore.tail xdut.vbn xdut.xbias.
 * Search state lives in the const plot, because every tran opens a new one.
 * Every time is a multiple of 10 ps, so the six digits that $& prints are exact.
 setplot const
+if fine_band < 0
 let levels       = 1 + floor((v_hi - v_lo) / v_coarse + 0.5)
 let coarse_steps = 8 * levels
 
@@ -284,53 +292,48 @@ let t_end = const.table_end
 wrdata tuning_steps.txt pass band vctrl t_read t_end
 setplot const
 
+echo tuning: $&coarse_steps coarse and $&fine_steps fine steps
+else
+
 * ============================================================================
 * Fine pass
 * ============================================================================
-* Each band runs on its own from a short power-down, which keeps every
-* staircase inside the length that alter accepts.
-let band_index = 0
-while band_index < 8
-  if fine_counts[band_index] > 0
-    let count = fine_counts[band_index]
-    let v_start = v_lo + v_coarse * fine_first[band_index]
-    let vctrl_points = vector(2 + 4 * (count - 1))
-    let vctrl_points[0] = 0
-    let vctrl_points[1] = v_start
-    let step_index = 1
-    while step_index < count
-      let edge = t_fine_first + t_fine_window + (step_index - 1) * fine_pitch
-      let index = 4 * step_index - 2
-      let vctrl_points[index] = edge - 50e-12
-      let vctrl_points[index + 1] = v_start + v_fine * (step_index - 1)
-      let vctrl_points[index + 2] = edge + 50e-12
-      let vctrl_points[index + 3] = v_start + v_fine * step_index
-      let step_index = step_index + 1
-    end
-    let fine_stop = t_fine_first + t_fine_window + (count - 1) * fine_pitch
-    let enable_low = t_fine_enable - 50e-12
-    let enable_high = t_fine_enable + 50e-12
-    let level0 = supply_level * (band_index - 2 * floor(band_index / 2))
-    let level1 = supply_level * (floor(band_index / 2) - 2 * floor(band_index / 4))
-    let level2 = supply_level * floor(band_index / 4)
-    set band_text = $&band_index
-
-    reset
-    option trtol=1
-    alter @ven[pwl] = [ 0 0 $&enable_low 0 $&enable_high $&supply_level ]
-    alter @vctrl[pwl] = [ $&vctrl_points ]
-    alter @vband0[pwl] = [ 0 $&level0 ]
-    alter @vband1[pwl] = [ 0 $&level1 ]
-    alter @vband2[pwl] = [ 0 $&level2 ]
-    tran 10p $&fine_stop 0 1n
-    let tail = xdut.xcore.tail
-    let vbn = xdut.vbn
-    let kick = xdut.xbias.kick
-    wrdata tuning_fine_b{$band_text}.txt out vdd vctrl en band0 band1 band2 tail vbn vth kick
-    setplot const
-  end
-  let band_index = band_index + 1
+* One band from a short power-down. rebandring.tuning runs the bands side by
+* side, each in its own ngspice, from the plan in tuning_steps.txt.
+let fine_pitch = t_fine_settle + t_fine_window
+let vctrl_points = vector(2 + 4 * (fine_count - 1))
+let vctrl_points[0] = 0
+let vctrl_points[1] = fine_start
+let step_index = 1
+while step_index < fine_count
+  let edge = t_fine_first + t_fine_window + (step_index - 1) * fine_pitch
+  let index = 4 * step_index - 2
+  let vctrl_points[index] = edge - 50e-12
+  let vctrl_points[index + 1] = fine_start + v_fine * (step_index - 1)
+  let vctrl_points[index + 2] = edge + 50e-12
+  let vctrl_points[index + 3] = fine_start + v_fine * step_index
+  let step_index = step_index + 1
 end
-echo tuning: $&coarse_steps coarse and $&fine_steps fine steps
+let fine_stop = t_fine_first + t_fine_window + (fine_count - 1) * fine_pitch
+let enable_low = t_fine_enable - 50e-12
+let enable_high = t_fine_enable + 50e-12
+let level0 = supply_level * (fine_band - 2 * floor(fine_band / 2))
+let level1 = supply_level * (floor(fine_band / 2) - 2 * floor(fine_band / 4))
+let level2 = supply_level * floor(fine_band / 4)
+set band_text = $&fine_band
+
+reset
+option trtol=1
+alter @ven[pwl] = [ 0 0 $&enable_low 0 $&enable_high $&supply_level ]
+alter @vctrl[pwl] = [ $&vctrl_points ]
+alter @vband0[pwl] = [ 0 $&level0 ]
+alter @vband1[pwl] = [ 0 $&level1 ]
+alter @vband2[pwl] = [ 0 $&level2 ]
+tran 10p $&fine_stop 0 1n
+let tail = xdut.xcore.tail
+let vbn = xdut.vbn
+let kick = xdut.xbias.kick
+wrdata tuning_fine_b{$band_text}.txt out vdd vctrl en band0 band1 band2 tail vbn vth kick
+end
 .endc
 .end

@@ -22,9 +22,10 @@ XEN2   enable2  ENABLE  VSS      VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15  ad=
 .ends band_unit
 
 * ----------------------------------------------------------------------------
-* Bank, base leg of 6 units and band legs of 1, 2 and 4
+* Bank, base leg of 8 units and band legs of 1, 2 and 4
 * ----------------------------------------------------------------------------
-* No capacitor on TAIL.
+* No capacitor on TAIL. Eight base units, not six, keep the step from band 0
+* to band 1 inside band 0's window at slow_cold.
 .subckt band_bank VSS EN TAIL VBN BAND0 BAND1 BAND2
 
 * row end dummy
@@ -37,15 +38,17 @@ XUNIT3   VSS TAIL VBN EN    EN band_unit
 XUNIT4   VSS TAIL VBN EN    EN band_unit
 XUNIT5   VSS TAIL VBN EN    EN band_unit
 XUNIT6   VSS TAIL VBN EN    EN band_unit
+XUNIT7   VSS TAIL VBN EN    EN band_unit
+XUNIT8   VSS TAIL VBN EN    EN band_unit
 
 * band legs
-XUNIT7   VSS TAIL VBN BAND0 EN band_unit
-XUNIT8   VSS TAIL VBN BAND1 EN band_unit
-XUNIT9   VSS TAIL VBN BAND1 EN band_unit
-XUNIT10  VSS TAIL VBN BAND2 EN band_unit
-XUNIT11  VSS TAIL VBN BAND2 EN band_unit
+XUNIT9   VSS TAIL VBN BAND0 EN band_unit
+XUNIT10  VSS TAIL VBN BAND1 EN band_unit
+XUNIT11  VSS TAIL VBN BAND1 EN band_unit
 XUNIT12  VSS TAIL VBN BAND2 EN band_unit
 XUNIT13  VSS TAIL VBN BAND2 EN band_unit
+XUNIT14  VSS TAIL VBN BAND2 EN band_unit
+XUNIT15  VSS TAIL VBN BAND2 EN band_unit
 
 * row end dummy
 XDUMMY2  VSS VSS  VSS VSS   VSS band_unit

@@ -996,3 +996,107 @@ the script before the core run.
   the wake-up testbench lost its VCN and VCP probes. Fix: the testbench
   probes the extracted names, and the crossings configuration also runs the
   drawn core.
+
+9.8 Frequency plan against the extracted loads
+----------------------------------------------
+
+The resizing of section 9.3 was repeated on the extraction itself (``make
+extracted``, rebandring/extracted.py), on the drawing of section 9.2 with a
+base of six units, before the change of section 9.10. Each trial edits a copy of the
+extracted netlist that the core testbench ran at a corner, so the drawn
+wiring stays while the holders, the gate, the inverters, the poly and the
+number of base units change. The wiring factor scales every extracted
+capacitor on a ring node and stands for a redrawn stage. The table gives the
+top at typical and slow_cold, band 0 at both ends of VCTRL at fast_hot, and
+the overlap of band 0 at 1.6 V with band 1 at 0.2 V at fast_hot, where the
+step between them is largest (extracted trials). The inverter trials also
+raise VBN by 0.2 V, so that the tail keeps its share of the period.
+
+.. table:: Resizing trials on the extracted core, GHz (extracted trials).
+
+   ============================  ===========  =============  ===============  ===============  ==================
+   Trial                         typical, 7   slow_cold, 7   fast_hot, 0 0.2  fast_hot, 0 1.6  overlap 0 to 1, ff
+   ============================  ===========  =============  ===============  ===============  ==================
+   as drawn                      1.891        1.312          1.749            1.975            6.9%
+   no wire on the ring nodes     2.493        1.749          2.263            2.602            8.9%
+   ring wire 0.6                 2.093        1.457          1.923            2.185            7.5%
+   holders half                  2.093        1.464          2.028            2.179            1.9%
+   no holders                    2.345        1.655          2.418            2.431            -4.5%
+   gate and holders 0.7          2.003        1.394          1.930            2.124            4.2%
+   base of 4 units               1.826        1.262          1.427            1.568            -2.7%
+   inverters 1.5                 2.087        1.482          1.942            2.278            12.9%
+   whole stage 1.5, poly 0.67    1.979        1.399          1.721            2.110            17.8%
+   wire 0.6, base 4              2.021        1.403          1.569            1.737            -2.0%
+   wire 0.6, holders half,       2.267        1.588          1.864            1.945            -7.3%
+   base 4
+   wire 0.6, gate 0.7, holders   2.364        1.659          2.007            2.078            -7.8%
+   0.35, base 4
+   wire 0.4, gate 0.7, holders   2.527        1.780          2.146            2.222            -7.7%
+   0.35, base 4
+   wire 0.6, no holders, base 4  2.579        1.828          2.299            2.208            -14.1%
+   ============================  ===========  =============  ===============  ===============  ==================
+
+Even with no wire at all on the ring nodes, which no drawing can reach, the
+top at typical is 2.49 GHz. Every change that speeds the ring further does
+so by shrinking band 0's window at fast_hot, through smaller holders or a
+smaller gate, and a narrower window no longer covers the step to band 1. A
+base of four units widens the span from typical's top to fast_hot's bottom
+from 1.08 to 1.28, but makes that step larger still. Only the last trial
+reaches 2.55 GHz at typical, and there band 0 falls with VCTRL at fast_hot
+and misses band 1 by 14%, which is the conflict of DR-34 again. Larger
+inverters with a stronger tail add 10% to the top, well short of the 35%
+needed, and ask the bias mirror for 0.2 V more VBN against a tail margin
+that is already under 0.1 V (tail_margin). No trial comes within 25% of
+2.55 GHz at slow_cold.
+
+The rows of the top end therefore stay pending as out of reach with this
+ring on the drawn core, after three attempts on the extracted core, each
+with its best figure at typical and slow_cold:
+
+.. table:: Attempts on coverage_high and top_frequency, extracted core.
+
+   ======  ==========================================================  ================  ==========================
+   Run     Attempt                                                     Best top, GHz     Source
+   ======  ==========================================================  ================  ==========================
+   1       three drawings of the stage wiring (section 9.2)            1.89 and 1.31     core run
+   2       gate, holders, PMOS and VBN resized in place (section 9.3)  2.04 at typical,  development runs
+                                                                       band 0 flat at
+                                                                       fast_hot
+   3       trials of this section, bands 0 and 1 overlapping at        2.09 and 1.48     extracted trials
+           fast_hot
+   ======  ==========================================================  ================  ==========================
+
+The same cause leaves typical_frequency (1.79 GHz) and supply_power (no
+figure) open, and kvco without a figure at typical and slow_cold, since no
+band reaches the ISM band there. None of the trials was built, and the
+netlists are unchanged.
+
+9.9 Run time of the tuning testbench
+------------------------------------
+
+The tuning testbench at fast_hot took 1404 s in the CI run of c8bee11, most
+of it in the 25 mV steps of the five bands that come near the ISM band, each
+read in turn after its own short power-down. The testbench now runs as a
+command (rebandring/tuning.py): one ngspice run does the coarse pass and
+writes the step table, then each band with fine steps runs in an ngspice of
+its own, four at a time, and rebandring.measure reads the records as before.
+At fast_hot the coarse pass took 583 s and the five fine runs together
+339 s of wall time, and every figure equalled that of the CI run (kvco
+0.751 GHz/V, start_up 3.15 ns, development run).
+
+9.10 Band overlap at slow_cold: eight base units
+------------------------------------------------
+
+On the drawn core with six base units, bands 0 and 1 overlapped by 2.94% at
+slow_cold (CI run of c8bee11) and one mismatch sample by 1.52%. Going from
+band 0 to band 1 adds one unit to six, a step of 6.0% at slow_cold, while
+band 0's window there was only 9.2%. The base now has eight units, so band 1
+adds one unit to eight. The bank row grows by two units, placed in the
+common-centroid order dummy, base 1 to 3, band 2, base 4, band 2, band 1,
+band 0, band 1, band 2, base 5, band 2, base 6 to 8, dummy. The step from
+band 0 to band 1 at slow_cold fell to 3.2%, band 0's window grew to 11.7%,
+and the least overlap became 7.86% at slow_cold, 9.39% at typical and 10.97%
+at fast_hot, with 6.70%, 7.78% and 9.00% in the worst mismatch samples
+(development runs of the edges testbench). Band 7 gets two more units as
+well, and coverage_high is now met at fast_hot (2.578 GHz). The cell grows to
+12,419 um2 (development run).
