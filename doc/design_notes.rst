@@ -821,8 +821,9 @@ met3 spines join the tracks of a net in different rows.
 
 The band units stand in one row in common-centroid order (dummy, base 1,
 base 2, band 2, base 3, band 2, band 1, band 0, band 1, band 2, base 4, band
-2, base 5, base 6, dummy), so each group's centroid is the row's centre,
-inside a closed substrate guard ring. Each ring stage is a cell of its own,
+2, base 5, base 6, dummy, and two base units more since section 9.10), so
+each group's centroid is the row's centre, inside a closed substrate guard
+ring. Each ring stage is a cell of its own,
 and the three are placed by the same code 7.6 um apart. In a stage the NMOS
 stand under the PMOS, and the drains and outputs cross the 3.9 um gap
 between them in straight met1. The gap holds the stage's drain bus and the
@@ -850,7 +851,7 @@ ring PMOS three of 4.5 um, the driver's supply switch eight of 8 um, its
 mirrors four of 8 um each and its NMOS two of 8 um. Where fingers share a
 strip, the netlist gives each finger half of it in ad, as, pd and ps.
 
-The cell measures 11,057 um2 (core run), against the 5,000 um2 that the plan
+The cell measures 11,057 um2 (core run of c8bee11), against the 5,000 um2 that the plan
 budgets, and stays in the budgets row of signoff/pending.
 
 9.2 Extraction takes a quarter of the ring's speed
@@ -860,7 +861,7 @@ The schematic carried an estimate of 2 fF of wire on each ring node, and
 DR-33 asked for 1.5 fF. The drawn ring carries several times that, and the
 stage wiring was drawn three times. The table gives band 7 at VCTRL 1.6 V
 on an ideal bias: development runs of the core testbench for the first two
-drawings, and the core run for the third, as built.
+drawings, and the core run of c8bee11 for the third, as built.
 
 .. table:: Wiring capacitance on the ring nodes and the top frequency, per drawing.
 
@@ -884,7 +885,7 @@ drain's, about 30%, is coupling to the VDD strips between the PMOS fingers
 
 Even so, each node carries about 10 fF of wire, about a quarter of its total
 load, and the whole window moves down by about a quarter: at typical the
-bands span 1.335 to 1.898 GHz (CI run) against 1.788 to 2.562 GHz on the
+bands span 1.335 to 1.898 GHz (CI run of c8bee11) against 1.788 to 2.562 GHz on the
 schematic with estimates. coverage_high fails at every corner, and at
 fast_hot it falls short by 1.1% (band 7 at 1.6 V, 2.521 GHz).
 
@@ -925,10 +926,10 @@ falling law of DR-34 on the schematic, are the first suspect.
 
 The table gives, for each band, the shift of its frequency at VCTRL 0.2 and
 1.6 V from the schematic without wire estimates (schematic edges run) to the
-extracted core (CI run). The netlist LVS compares has no wire-load
+extracted core (CI run of c8bee11). The netlist LVS compares has no wire-load
 capacitors, so this shift is the whole wiring.
 
-.. table:: Extracted band ends in GHz (CI run), with the shift from the schematic without wire estimates (schematic edges run).
+.. table:: Extracted band ends in GHz (CI run of c8bee11), with the shift from the schematic without wire estimates (schematic edges run).
 
    ====  ==============  ==============  ===============  ===============  ==============  ==============
    band  typical 0.2 V   typical 1.6 V   slow_cold 0.2 V  slow_cold 1.6 V  fast_hot 0.2 V  fast_hot 1.6 V
@@ -943,7 +944,7 @@ capacitors, so this shift is the whole wiring.
    7     1.630 (-34.6%)  1.898 (-36.4%)  1.150 (-37.2%)   1.318 (-38.6%)   2.134 (-32.9%)  2.521 (-34.7%)
    ====  ==============  ==============  ===============  ===============  ==============  ==============
 
-The core run reports 625.5 fF of wiring capacitance in all of vco_core,
+The core run of c8bee11 reports 625.5 fF of wiring capacitance in all of vco_core,
 of which each ring link carries 9.40 to 9.60 fF, each drain 11.04 to 11.63 fF, TAIL
 33.6 fF and VBN 27.8 fF.
 
@@ -968,7 +969,7 @@ tests/faults/dummy_unit_gate_on_vbn.patch makes the layout script draw the
 gates of the two row-end dummy units to the VBN track instead of VSS, an
 error this row could really carry, since the dummies are the only units
 whose gates leave VBN. The vco_core configuration rebuilds the layout on the
-patched copy and lvs catches it (core run). The circuit fault of milestone
+patched copy and lvs catches it (core run of c8bee11). The circuit fault of milestone
 0.2 part 1 now patches the netlist and the layout script together, because
 the sign-off simulates the drawn core, and power_down still catches it (CI
 run).
@@ -977,7 +978,7 @@ run).
 --------------------------
 
 Each of these was found by DRC or LVS on a development drawing and fixed in
-the script before the core run.
+the script before the core run of c8bee11.
 
 - Implants drawn per device left 0.02 um gaps between neighbours (nsdm.1
   and psdm.1). Fix: one implant per row, and low-threshold implant bridged
@@ -1046,7 +1047,7 @@ reaches 2.55 GHz at typical, and there band 0 falls with VCTRL at fast_hot
 and misses band 1 by 14%, which is the conflict of DR-34 again. Larger
 inverters with a stronger tail add 10% to the top, well short of the 35%
 needed, and ask the bias mirror for 0.2 V more VBN against a tail margin
-that is already under 0.1 V (tail_margin). No trial comes within 25% of
+that was under 0.1 V with six base units. No trial comes within 25% of
 2.55 GHz at slow_cold.
 
 The rows of the top end therefore stay pending as out of reach with this
@@ -1058,7 +1059,7 @@ with its best figure at typical and slow_cold:
    ======  ==========================================================  ================  ==========================
    Run     Attempt                                                     Best top, GHz     Source
    ======  ==========================================================  ================  ==========================
-   1       three drawings of the stage wiring (section 9.2)            1.89 and 1.31     core run
+   1       three drawings of the stage wiring (section 9.2)            1.89 and 1.31     core run of c8bee11
    2       gate, holders, PMOS and VBN resized in place (section 9.3)  2.04 at typical,  development runs
                                                                        band 0 flat at
                                                                        fast_hot
@@ -1066,10 +1067,12 @@ with its best figure at typical and slow_cold:
            fast_hot
    ======  ==========================================================  ================  ==========================
 
-The same cause leaves typical_frequency (1.79 GHz) and supply_power (no
-figure) open, and kvco without a figure at typical and slow_cold, since no
-band reaches the ISM band there. None of the trials was built, and the
-netlists are unchanged.
+None of the trials was built. The core as built, with the eight base units
+of section 9.10, reaches 1.939, 1.348 and 2.567 GHz at typical, slow_cold and
+fast_hot (core run), the best figures of top_frequency. The same cause
+leaves typical_frequency (1.829 GHz, CI run) and supply_power (no figure)
+open, and kvco without a figure at typical and slow_cold, since no band
+reaches the ISM band there.
 
 9.9 Run time of the tuning testbench
 ------------------------------------
@@ -1079,10 +1082,11 @@ of it in the 25 mV steps of the five bands that come near the ISM band, each
 read in turn after its own short power-down. The testbench now runs as a
 command (rebandring/tuning.py): one ngspice run does the coarse pass and
 writes the step table, then each band with fine steps runs in an ngspice of
-its own, four at a time, and rebandring.measure reads the records as before.
-At fast_hot the coarse pass took 583 s and the five fine runs together
-339 s of wall time, and every figure equalled that of the CI run (kvco
-0.751 GHz/V, start_up 3.15 ns, development run).
+its own, and rebandring.measure reads the records as before. With four fine
+runs at a time, the coarse pass at fast_hot took 578 s and the seven fine
+runs 384 s, and the whole testbench 965 s (CI run). By then the other
+testbenches have ended, so the fine runs now go eight at a time, one per
+band at most.
 
 9.10 Band overlap at slow_cold: eight base units
 ------------------------------------------------
@@ -1096,7 +1100,9 @@ common-centroid order dummy, base 1 to 3, band 2, base 4, band 2, band 1,
 band 0, band 1, band 2, base 5, band 2, base 6 to 8, dummy. The step from
 band 0 to band 1 at slow_cold fell to 3.2%, band 0's window grew to 11.7%,
 and the least overlap became 7.86% at slow_cold, 9.39% at typical and 10.97%
-at fast_hot, with 6.70%, 7.78% and 9.00% in the worst mismatch samples
-(development runs of the edges testbench). Band 7 gets two more units as
-well, and coverage_high is now met at fast_hot (2.578 GHz). The cell grows to
-12,419 um2 (development run).
+at fast_hot, with 6.70%, 7.78% and 9.00% in the worst mismatch samples (CI
+run). Band 7 gets two more units as well, and coverage_high is now met at
+fast_hot (2.578 GHz). The stronger base also lowers TAIL in band 0, so VBN
+minus the leg threshold minus the TAIL peak grew from 0.087 to 0.167 V at
+slow_cold, above the 0.1 V of the sizing table. The cell grows to
+12,419 um2 (core run).

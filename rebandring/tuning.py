@@ -6,7 +6,9 @@
 The coarse pass writes the step table, whose fine rows name the bands that
 come near the ISM band, their first VCTRL level and their step count. Each
 such band then runs in an ngspice of its own, FINE_WORKERS at a time, and
-rebandring.measure reads the records as it reads a single run's.
+rebandring.measure reads the records as it reads a single run's. In the
+sign-off the fine runs came after the other testbenches had ended, so all
+eight bands may run at once.
 """
 import argparse
 import os
@@ -23,7 +25,7 @@ from rebandring import measure
 ROOT         = Path(__file__).resolve().parent.parent
 SCHEMATICS   = ("bias_mirror.spice", "output_buffer.spice", "rebandring.spice")
 TOP_INCLUDE  = ".include $ROOT/cells/rebandring.spice"
-FINE_WORKERS = 4
+FINE_WORKERS = 8
 STEP_SLACK   = 1e-6
 
 

@@ -70,20 +70,21 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## 4. Runs
 
-Every figure in this README and in doc/ names one of the runs below, all made on 2026-12-25. The CI run gives the figures of the drawn core. The other runs are those of milestone 0.2 part 1, made on commit e100c7e on the schematic with wire estimates, and quoted in sections 1 to 7 of the design notes and sections 1 to 3 of the design review.
+Every figure in this README and in doc/ names one of the runs below. The CI run, the core run and the extracted trials were made on 2026-12-26, the others on 2026-12-25. The CI run gives the figures of the drawn core with eight base units, and the CI run of c8bee11 those of the first drawing with six, quoted in section 9 of the design notes. The runs on commit e100c7e are those of milestone 0.2 part 1, on the schematic with wire estimates, quoted in sections 1 to 7 of the design notes and sections 1 to 3 of the design review.
 
 | Run                  | Command                                                                                                                   |
 |----------------------|---------------------------------------------------------------------------------------------------------------------------|
-| CI run               | `.ci/run` on a clean clone of commit c8bee11 with an empty HOME: pytest, then `signoff run` of signoff/rebandring.toml (the extracted core) and of signoff/vco_core.toml |
+| CI run               | `.ci/run` on a clean clone of commit ff73959 with an empty HOME: pytest, then `signoff run` of signoff/rebandring.toml (the extracted core) and of signoff/vco_core.toml |
 | core run             | the `signoff run signoff/vco_core.toml` part of the CI run: DRC, LVS, extraction, top_frequency and the layout fault      |
-| schematic edges run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 0 --schematic`, the drawn core's netlist with no wire load |
+| CI run of c8bee11    | the same on commit c8bee11, six base units; its core run is the core run of c8bee11                                       |
+| schematic edges run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 0 --schematic` on commit c8bee11, the drawn core's netlist with no wire load |
 | sign-off run         | `signoff run signoff/rebandring.toml` on commit e100c7e, schematic                                                        |
 | corner run           | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e |
 | mismatch run         | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 5` on commit e100c7e             |
 | buffer run           | `signoff sim signoff/rebandring.toml buffer --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e            |
 | crossings run        | `make crossings` on commit e100c7e                                                                                        |
 | tables, trials       | `make tables`, `make sizing` and `make trials` on commit e100c7e                                                          |
-| extracted trials     | `make extracted` on commit 6f32f06 with rebandring/extracted.py added, the drawn core with six base units, on 2026-12-26  |
+| extracted trials     | `make extracted` on commit 6f32f06 with rebandring/extracted.py added, the drawn core with six base units                 |
 
 A development run is a scratch deck or an earlier version of the drawing or of a testbench. CI does not repeat it, so its figures are a record, not a check.
 
@@ -91,53 +92,53 @@ A development run is a scratch deck or an earlier version of the drawing or of a
 
 The table gives every row of the specification at the three corners from the CI run, with the ring core and band bank simulated from the extraction of the drawn core and the bias mirror and buffer from their schematics. A row stated at one corner only shows its other corners in parentheses, for information. The mismatch rows give the worst of five fixed-seed samples at each corner. The last column gives the schematic figure of milestone 0.2 part 1 at its binding corner (mismatch run and sign-off run of commit e100c7e).
 
-| Row                    | Limit              | typical | slow_cold | fast_hot | Status                              | Schematic, part 1 |
-|------------------------|--------------------|---------|-----------|----------|-------------------------------------|-------------------|
-| coverage_low           | at most 2.35 GHz   | 1.335   | 0.935     | 1.775    | met                                 | 2.324 (fast_hot)  |
-| coverage_high          | at least 2.55 GHz  | 1.898   | 1.318     | 2.521    | missed at every corner              | 2.562 (typical)   |
-| band_overlap           | at least 3%        | 4.06    | 2.94      | 5.62     | missed at slow_cold                 | 4.92 (slow_cold)  |
-| coverage_low_mismatch  | at most 2.35 GHz   | 1.417   | 0.990     | 1.881    | met                                 | 2.420 (fast_hot)  |
-| coverage_high_mismatch | at least 2.55 GHz  | 1.872   | 1.304     | 2.481    | missed at every corner              | 1.779 (slow_cold) |
-| band_overlap_mismatch  | at least 3%        | 2.52    | 1.52      | 3.95     | missed at typical and slow_cold     | 5.69 (slow_cold)  |
-| kvco                   | at most 1.2 GHz/V  | none    | none      | 0.751   | met at fast_hot, no figure (1)      | 0.629 (fast_hot)  |
-| start_up               | at most 50 ns      | 3.75    | 4.95      | 3.15  | met                                 | 4.95 (slow_cold)  |
-| wake_up                | at most 200 ns     | 20.8    | 22.8      | 21.6     | met                                 | 21.0 (fast_hot)   |
-| wake_up_fast (stretch) | at most 100 ns     | 20.8    | 22.8      | 21.6     | met                                 | 21.0 (fast_hot)   |
-| typical_frequency      | 2.35 to 2.55 GHz   | 1.790   | (1.208)   | (2.426)  | missed                              | 2.409             |
-| output_swing           | at least 90%       | 99.3    | 99.7      | 98.5     | met                                 | 98.1 (fast_hot)   |
-| output_duty            | 40 to 60%          | 52.4    | 49.7      | 53.2     | met                                 | 53.1 (fast_hot)   |
-| supply_power           | at most 4 mW       | none (2)|           |          | no figure                           | 2.73              |
-| power_down             | at most 2 uA       |         |           | 0.145    | met                                 | 0.125             |
-| top_frequency (vco_core) | at least 2.6 GHz | 1.891   | 1.312     | 2.511    | missed at every corner (core run)   |                   |
-| model_agreement        | at most 3%         |         |           |          | milestone 0.3                       |                   |
-| phase_noise (stretch)  | at most -88 dBc/Hz |         |           |          | milestone 0.3                       |                   |
+| Row                      | Limit              | typical  | slow_cold | fast_hot | Status                                          | Schematic, part 1 |
+|--------------------------|--------------------|----------|-----------|----------|-------------------------------------------------|-------------------|
+| coverage_low             | at most 2.35 GHz   | 1.475    | 1.035     | 1.949    | met                                             | 2.324 (fast_hot)  |
+| coverage_high            | at least 2.55 GHz  | 1.946    | 1.353     | 2.578    | missed at typical and slow_cold, out of reach   | 2.562 (typical)   |
+| band_overlap             | at least 3%        | 9.39     | 7.86      | 10.97    | met                                             | 4.92 (slow_cold)  |
+| coverage_low_mismatch    | at most 2.35 GHz   | 1.533    | 1.072     | 2.024    | met                                             | 2.420 (fast_hot)  |
+| coverage_high_mismatch   | at least 2.55 GHz  | 1.927    | 1.341     | 2.552    | missed at typical and slow_cold, out of reach   | 1.779 (slow_cold) |
+| band_overlap_mismatch    | at least 3%        | 7.78     | 6.70      | 9.00     | met                                             | 5.69 (slow_cold)  |
+| kvco                     | at most 1.2 GHz/V  | none     | none      | 0.842    | met at fast_hot, no figure (1)                  | 0.629 (fast_hot)  |
+| start_up                 | at most 50 ns      | 3.78     | 4.97      | 3.17     | met                                             | 4.95 (slow_cold)  |
+| wake_up                  | at most 200 ns     | 20.7     | 22.8      | 22.4     | met                                             | 21.0 (fast_hot)   |
+| wake_up_fast (stretch)   | at most 100 ns     | 20.7     | 22.8      | 22.4     | met                                             | 21.0 (fast_hot)   |
+| typical_frequency        | 2.35 to 2.55 GHz   | 1.829    | (1.234)   | (2.453)  | missed, out of reach                            | 2.409             |
+| output_swing             | at least 90%       | 99.2     | 99.6      | 98.5     | met                                             | 98.1 (fast_hot)   |
+| output_duty              | 40 to 60%          | 52.4     | 49.7      | 53.2     | met                                             | 53.1 (fast_hot)   |
+| supply_power             | at most 4 mW       | none (2) |           |          | no figure, out of reach                         | 2.73              |
+| power_down               | at most 2 uA       |          |           | 0.146    | met                                             | 0.125             |
+| top_frequency (vco_core) | at least 2.6 GHz   | 1.939    | 1.348     | 2.567    | missed at every corner, out of reach (core run) |                   |
+| model_agreement          | at most 3%         |          |           |          | milestone 0.3                                   |                   |
+| phase_noise (stretch)    | at most -88 dBc/Hz |          |           |          | milestone 0.3                                   |                   |
 
 (1) No band reaches the ISM band at typical or slow_cold, so no tuning gain is defined there. (2) The power testbench searches VCTRL for 2.45 GHz, which the extracted core does not reach at typical.
 
-The drawn core is clean in DRC (Magic's full rules and the kit's KLayout deck) and in LVS, with 214 devices and 10 ports matched, and measures 11,057 um2 against the 5,000 um2 budget (core run). Its extraction puts 9.4 to 11.6 fF of wire on each ring node, against the 2 fF that the schematic estimated, and the bands move down by about a quarter. Design notes, section 9, give the three drawings, the resizing tried, and the shift of every band at every corner. The rows missed are listed in signoff/pending with their reasons. The planted faults are caught: the layout fault by LVS, and the driver's supply switch tied on by power_down, both in the CI run.
+The drawn core is clean in DRC (Magic's full rules and the kit's KLayout deck) and in LVS, and measures 12,419 um2 against the 5,000 um2 budget, with 641 fF of extracted wiring (core run). Its extraction puts 9.4 to 11.6 fF of wire on each ring node, against the 2 fF that the schematic estimated, and the bands move down by about a quarter (core run of c8bee11). Design notes, section 9, give the three drawings, the resizing tried on the extraction, and the shift of every band at every corner. "Out of reach" marks the rows that three recorded attempts on the extracted core did not restore (design notes 9.8). They stay in signoff/pending with their best figures, as do the other rows missed. A base of eight units instead of six brought band_overlap and its mismatch row to 6.7% or more at every corner (design notes 9.10). The planted faults are caught: the layout fault by LVS, and the driver's supply switch tied on by power_down, both in the CI run.
 
 ## 6. Run time
 
-Each testbench run uses one ngspice thread. The table gives the wall time of each run in the CI run, from the start of its deck to its last file, with up to eight runs sharing the 8 cores.
+Each ngspice run uses one thread. The table gives the wall time of each testbench run in the CI run, from its first file to its last, with up to eight runs sharing the 8 cores. The tuning testbench runs its coarse pass in one ngspice and then each band with fine steps in one of its own (design notes 9.9).
 
 | Testbench | Runs | Longest run        | Total  |
 |-----------|------|--------------------|--------|
-| tuning    | 3    | 1404 s (fast_hot)  | 2203 s |
-| edges     | 18   | 246 s (fast_hot)   | 3566 s |
-| wakeup    | 3    | 317 s (fast_hot)   | 776 s  |
-| power     | 1    | 140 s (typical)    | 140 s  |
-| powerdown | 1    | 68 s (fast_hot)    | 68 s   |
+| tuning    | 3    | 965 s (fast_hot)   | 1842 s |
+| edges     | 18   | 260 s (fast_hot)   | 3784 s |
+| wakeup    | 3    | 353 s (fast_hot)   | 859 s  |
+| power     | 1    | 155 s (typical)    | 155 s  |
+| powerdown | 1    | 77 s (fast_hot)    | 77 s   |
 
-The CI run took 1869 s of wall time (printed by .ci/run on its last line), over the 25 minutes that the plan allows, and the overrun is listed in signoff/pending. The spec check of signoff/rebandring.toml took 1768 s, its planted fault 74 s, and the whole of signoff/vco_core.toml about 30 s. The tuning testbench at fast_hot sets the length: only there do bands lie between 2.3 and 2.6 GHz on the extracted core, so only there does it read the 25 mV steps, on a netlist with 0.63 pF of extracted wiring in about 700 capacitors, and signoff starts it after the first edges runs.
+The CI run took 1452 s of wall time (printed by .ci/run on its last line), within the 25 minutes that the plan allows. The spec check of signoff/rebandring.toml took 1348 s and its planted fault 79 s. The tuning testbench at fast_hot sets the length. Only there do bands come near the ISM band, so only there does it read the 25 mV steps, and signoff started it about 6 minutes after the first runs. Its coarse pass took 578 s and its seven fine runs, four at a time in the CI run, 384 s. They now run eight at a time.
 
 ## 7. Repository
 
-| Path                 | Contents                                                   |
-|----------------------|------------------------------------------------------------|
-| cells/               | one subcircuit file per block, and the top level           |
-| benches/             | ngspice testbenches, run by signoff, and the crossing corners |
-| rebandring/          | measurement code, design tables, sizing report and trials  |
-| tests/               | pytest cases for the measurement code and the cells, planted faults |
-| signoff/             | sign-off configuration, locked limits and the open items   |
-| layout/              | the gdstk script that draws vco_core, and the picture renderer |
-| doc/                 | design review table, design notes and the layout picture   |
+| Path        | Contents                                                            |
+|-------------|---------------------------------------------------------------------|
+| cells/      | one subcircuit file per block, and the top level                    |
+| benches/    | ngspice testbenches, run by signoff, and the crossing corners       |
+| rebandring/ | measurement code, tuning runner, design tables, sizing and trials   |
+| tests/      | pytest cases for the measurement code and the cells, planted faults |
+| signoff/    | sign-off configuration, locked limits and the open items            |
+| layout/     | the gdstk script that draws vco_core, and the picture renderer      |
+| doc/        | design review table, design notes and the layout picture            |
