@@ -1082,11 +1082,12 @@ of it in the 25 mV steps of the five bands that come near the ISM band, each
 read in turn after its own short power-down. The testbench now runs as a
 command (rebandring/tuning.py): one ngspice run does the coarse pass and
 writes the step table, then each band with fine steps runs in an ngspice of
-its own, and rebandring.measure reads the records as before. With four fine
-runs at a time, the coarse pass at fast_hot took 578 s and the seven fine
-runs 384 s, and the whole testbench 965 s (CI run). By then the other
-testbenches have ended, so the fine runs now go eight at a time, one per
-band at most.
+its own, and rebandring.measure reads the records as before. The seven fine
+runs at fast_hot run side by side after the coarse pass, which took 601 s,
+and together took 205 s, so the whole testbench took 806 s (CI run). Run
+on the drawing of c8bee11, the split testbench gave exactly the figures of
+that drawing's single deck (kvco 0.751 GHz/V and start_up 3.15 ns at
+fast_hot, development run against the CI run of c8bee11).
 
 9.10 Band overlap at slow_cold: eight base units
 ------------------------------------------------
@@ -1106,3 +1107,33 @@ fast_hot (2.578 GHz). The stronger base also lowers TAIL in band 0, so VBN
 minus the leg threshold minus the TAIL peak grew from 0.087 to 0.167 V at
 slow_cold, above the 0.1 V of the sizing table. The cell grows to
 12,419 um2 (core run).
+
+9.11 Crossings on the drawn core
+--------------------------------
+
+``make crossings`` was run again on the drawn core with eight base units
+(drawn crossings run), with the same testbenches and corners as section 6.3.
+The table gives the figures.
+
+.. table:: Crossing corners, extracted core (drawn crossings run).
+
+   ===============================  ============  =============  ===============  ===============
+   Figure                           slow_hot      fast_hot,      slow_cold,       fast_hot,
+                                                  1.62 V         passives low     passives high
+   ===============================  ============  =============  ===============  ===============
+   bands, GHz                       1.04 to 1.34  1.62 to 2.04   1.19 to 1.49     1.64 to 2.34
+   least overlap, %                 10.12         8.54           6.69             9.02
+   wake-up settling, ns             23.4          22.6           23.5             19.4
+   frequency at 0.9 V, GHz          1.272         1.977          1.396            2.251
+   swing, %                         99.3          98.4           99.4             99.0
+   duty, %                          52.4          52.4           48.7             53.3
+   power-down current, uA           0.033         0.121          0.025            0.146
+   VBN, V                           1.224         1.198          1.205            1.094
+   buffer input load, fF            4.49          3.84           3.75             4.61
+   ===============================  ============  =============  ===============  ===============
+
+Every block works at every crossing, and the bands overlap by 6.7% or more.
+coverage_high misses at all four, as at slow_cold and typical, which is the
+out-of-reach case of section 9.8. At fast_hot with the passives high, VBC
+still rises 8.6 mV and VBN 1.5 mV above their final values after the kick
+(crossing_bias_overshoot).

@@ -70,11 +70,11 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## 4. Runs
 
-Every figure in this README and in doc/ names one of the runs below. The CI run, the core run and the extracted trials were made on 2026-12-26, the others on 2026-12-25. The CI run gives the figures of the drawn core with eight base units, and the CI run of c8bee11 those of the first drawing with six, quoted in section 9 of the design notes. The runs on commit e100c7e are those of milestone 0.2 part 1, on the schematic with wire estimates, quoted in sections 1 to 7 of the design notes and sections 1 to 3 of the design review.
+Every figure in this README and in doc/ names one of the runs below. The CI run, the core run, the drawn crossings run and the extracted trials were made on 2026-12-26, the others on 2026-12-25. The CI run gives the figures of the drawn core with eight base units, and the CI run of c8bee11 those of the first drawing with six, quoted in section 9 of the design notes. The runs on commit e100c7e are those of milestone 0.2 part 1, on the schematic with wire estimates, quoted in sections 1 to 7 of the design notes and sections 1 to 3 of the design review.
 
 | Run                  | Command                                                                                                                   |
 |----------------------|---------------------------------------------------------------------------------------------------------------------------|
-| CI run               | `.ci/run` on a clean clone of commit ff73959 with an empty HOME: pytest, then `signoff run` of signoff/rebandring.toml (the extracted core) and of signoff/vco_core.toml |
+| CI run               | `.ci/run` on a clean clone of commit d420e85 with an empty HOME: pytest, then `signoff run` of signoff/rebandring.toml (the extracted core) and of signoff/vco_core.toml |
 | core run             | the `signoff run signoff/vco_core.toml` part of the CI run: DRC, LVS, extraction, top_frequency and the layout fault      |
 | CI run of c8bee11    | the same on commit c8bee11, six base units; its core run is the core run of c8bee11                                       |
 | schematic edges run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 0 --schematic` on commit c8bee11, the drawn core's netlist with no wire load |
@@ -82,6 +82,7 @@ Every figure in this README and in doc/ names one of the runs below. The CI run,
 | corner run           | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e |
 | mismatch run         | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 5` on commit e100c7e             |
 | buffer run           | `signoff sim signoff/rebandring.toml buffer --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e            |
+| drawn crossings run  | `make crossings` on commit d420e85, the drawn core with eight base units                                                  |
 | crossings run        | `make crossings` on commit e100c7e                                                                                        |
 | tables, trials       | `make tables`, `make sizing` and `make trials` on commit e100c7e                                                          |
 | extracted trials     | `make extracted` on commit 6f32f06 with rebandring/extracted.py added, the drawn core with six base units                 |
@@ -123,13 +124,13 @@ Each ngspice run uses one thread. The table gives the wall time of each testbenc
 
 | Testbench | Runs | Longest run        | Total  |
 |-----------|------|--------------------|--------|
-| tuning    | 3    | 965 s (fast_hot)   | 1842 s |
-| edges     | 18   | 260 s (fast_hot)   | 3784 s |
-| wakeup    | 3    | 353 s (fast_hot)   | 859 s  |
-| power     | 1    | 155 s (typical)    | 155 s  |
-| powerdown | 1    | 77 s (fast_hot)    | 77 s   |
+| tuning    | 3    | 806 s (fast_hot)   | 1724 s |
+| edges     | 18   | 262 s (fast_hot)   | 3799 s |
+| wakeup    | 3    | 369 s (fast_hot)   | 900 s  |
+| power     | 1    | 159 s (typical)    | 159 s  |
+| powerdown | 1    | 76 s (fast_hot)    | 76 s   |
 
-The CI run took 1452 s of wall time (printed by .ci/run on its last line), within the 25 minutes that the plan allows. The spec check of signoff/rebandring.toml took 1348 s and its planted fault 79 s. The tuning testbench at fast_hot sets the length. Only there do bands come near the ISM band, so only there does it read the 25 mV steps, and signoff started it about 6 minutes after the first runs. Its coarse pass took 578 s and its seven fine runs, four at a time in the CI run, 384 s. They now run eight at a time.
+The CI run took 1291 s of wall time (printed by .ci/run on its last line), within the 25 minutes that the plan allows. The spec check of signoff/rebandring.toml took 1187 s and its planted fault 77 s. The tuning testbench at fast_hot sets the length. Only there do bands come near the ISM band, so only there does it read the 25 mV steps, and signoff started it about 6.5 minutes after the CI run began. Its coarse pass took 601 s and its seven fine runs, side by side, 205 s.
 
 ## 7. Repository
 
