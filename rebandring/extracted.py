@@ -13,6 +13,9 @@ extracted capacitor that touches a ring node, and stands for a redrawn
 stage. Each trial reads band 7 at VCTRL 1.6 V at typical and slow_cold,
 band 0 at 0.2 and 1.6 V at fast_hot, whose order tells a rising law from a
 falling one, and band 1 at 0.2 V at fast_hot, which band 0 must overlap.
+Coverage at typical and fast_hot together needs the top at typical to be at
+least 2.55 / 2.35 times band 0 at 0.2 V at fast_hot, and the reach column
+gives that ratio.
 """
 import re
 import sys
@@ -38,6 +41,9 @@ TRIALS = [
     Trial("base_4",                       1.0, 1.0,  1.0, 1.0, 1.0,   4,    0.0),
     Trial("inverters_1.5",                1.0, 1.0,  1.0, 1.5, 1.0,   None, 0.2),
     Trial("stage_1.5",                    1.0, 1.5,  1.5, 1.5, 0.667, None, 0.2),
+    Trial("wire_0.6_holders_half",        0.6, 0.5,  1.0, 1.0, 1.0,   None, 0.0),
+    Trial("wire_0.6_no_holders",          0.6, 0.0,  1.0, 1.0, 1.0,   None, 0.0),
+    Trial("wire_0.4_holders_half",        0.4, 0.5,  1.0, 1.0, 1.0,   None, 0.0),
     Trial("wire_0.6_base_4",              0.6, 1.0,  1.0, 1.0, 1.0,   4,    0.0),
     Trial("wire_0.6_holders_half_base_4", 0.6, 0.5,  1.0, 1.0, 1.0,   4,    0.0),
     Trial("wire_0.6_gate_0.7_base_4",     0.6, 0.35, 0.7, 1.0, 1.0,   4,    0.0),
@@ -96,7 +102,8 @@ def edit_netlist(lines, trial):
             fields[3] = f"{float(value.group(1)) * trial.wire:g}{value.group(2)}"
             line = " ".join(fields) + "\n"
         elif fields and fields[0].startswith("X") and len(fields) > 5 and "fet" in fields[5]:
-            factor = getattr(trial, role(fields)) if role(fields) else 1.0
+            part = role(fields)
+            factor = getattr(trial, part) if part else 1.0
             if factor == 0:
                 continue
             line = scale_device(line, factor) if factor != 1.0 else line
@@ -124,20 +131,29 @@ def corner_files(corner):
     return [path.read_text() for path in paths]
 
 
+def replaced(deck, old, new):
+    """The deck with one line changed; a deck that lacks it fails the trial."""
+    if deck.count(old) != 1:
+        raise TableError(f"the core testbench holds '{old}' {deck.count(old)} times, not once")
+    return deck.replace(old, new)
+
+
 def trial_point(trial, corner, band, vctrl, deck, cells):
-    folder = f"extracted_{trial.name}_{corner}_b{band}_{vctrl:g}"
-    netlist = TABLES / f"{folder}.spice"
-    netlist.write_text("".join(edit_netlist(cells.splitlines(keepends=True), trial)))
-
-    deck = deck.replace(".include cells.spice", f".include {netlist}")
-    deck = deck.replace("VCTRL   vctrl_source 0 1.6", f"VCTRL   vctrl_source 0 {vctrl}")
+    # The edited netlist goes into the deck itself, because simulate() empties its folder.
+    netlist = "".join(edit_netlist(cells.splitlines(keepends=True), trial))
+    deck = replaced(deck, ".include cells.spice", netlist)
+    deck = replaced(deck, "VCTRL   vctrl_source 0 1.6", f"VCTRL   vctrl_source 0 {vctrl}")
     pins = " ".join("band" if band >> bit & 1 else "0" for bit in range(3))
-    deck = deck.replace("vbn vbc band band band tap", f"vbn vbc {pins} tap")
+    deck = replaced(deck, "vbn vbc band band band tap", f"vbn vbc {pins} tap")
+    # signoff repeats .param vbn after the deck's own line, so every copy moves.
     if trial.vbn_step:
-        deck = re.sub(r"^(\.param vbn\s*=\s*)([\d.]+)",
-                      lambda match: f"{match.group(1)}{float(match.group(2)) + trial.vbn_step:.4f}",
-                      deck, flags=re.MULTILINE)
+        deck, count = re.subn(r"^(\.param vbn\s*=\s*)([\d.]+)",
+                              lambda match: f"{match.group(1)}{float(match.group(2)) + trial.vbn_step:.4f}",
+                              deck, flags=re.MULTILINE)
+        if count == 0:
+            raise TableError("the core testbench holds no line '.param vbn = ...'")
 
+    folder = f"extracted_{trial.name}_{corner}_b{band}_{vctrl:g}"
     (log,) = simulate(folder, deck, ["deck.log"])
     found = re.search(r"top_ghz = ([\d.eE+-]+)", log.read_text())
     if not found:
@@ -165,11 +181,11 @@ def main():
     path = write_table("extracted.csv", columns, rows)
 
     print(f"{'trial':<30} {'typ b7':>8} {'sc b7':>8} {'ff b0 0.2':>10} {'ff b0 1.6':>10} {'ff b1 0.2':>10}"
-          f" {'overlap':>8}  law")
+          f" {'overlap':>8} {'reach':>6}  law")
     for trial in TRIALS:
         top, slow, low, high, next_low = (results[(trial.name, point)] for point in POINTS)
         print(f"{trial.name:<30} {top:8.3f} {slow:8.3f} {low:10.3f} {high:10.3f} {next_low:10.3f}"
-              f" {100 * (high / next_low - 1):7.1f}%  {'rising' if high > low else 'falling'}")
+              f" {100 * (high / next_low - 1):7.1f}% {top / low:6.3f}  {'rising' if high > low else 'falling'}")
     print(f"wrote {path.relative_to(ROOT)}")
     print(f"extracted: {time.time() - started:.0f} s")
     return 0

@@ -6,9 +6,9 @@
 The coarse pass writes the step table, whose fine rows name the bands that
 come near the ISM band, their first VCTRL level and their step count. Each
 such band then runs in an ngspice of its own, FINE_WORKERS at a time, and
-rebandring.measure reads the records as it reads a single run's. In the
-sign-off the fine runs came after the other testbenches had ended, so all
-eight bands may run at once.
+rebandring.measure reads the records and prints the figures as it does for
+a single run. In the sign-off the fine runs came after the other testbenches
+had ended, so all eight bands may run at once.
 """
 import argparse
 import os
@@ -27,6 +27,7 @@ SCHEMATICS   = ("bias_mirror.spice", "output_buffer.spice", "rebandring.spice")
 TOP_INCLUDE  = ".include $ROOT/cells/rebandring.spice"
 FINE_WORKERS = 8
 STEP_SLACK   = 1e-6
+MAY_FAIL     = ("period",)
 
 
 class TuningError(Exception):
@@ -77,7 +78,15 @@ def fine_plan(steps):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def log_errors(text):
+    """ngspice's error lines, less the failed measures that the deck expects."""
+    expected = tuple(f"Error: measure  {name} " for name in MAY_FAIL)
+    return [line for line in text.splitlines()
+            if line.lstrip().lower().startswith("error") and not line.startswith(expected)]
+
+
 def simulate(directory, name, text, record):
+    """One batch run; ngspice exits 0 after most errors, so its log is read too."""
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     with open(directory / f"{name}.log", "w") as log:
@@ -85,6 +94,9 @@ def simulate(directory, name, text, record):
                                 stderr=subprocess.STDOUT, check=False)
     if result.returncode != 0:
         raise TuningError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    errors = log_errors((directory / f"{name}.log").read_text(errors="replace"))
+    if errors:
+        raise TuningError(f"{name}: {errors[0].strip()} ({len(errors)} error lines in {name}.log)")
     if not (directory / record).exists():
         raise TuningError(f"{name}: ngspice wrote no {record}, see {name}.log")
 
@@ -102,7 +114,6 @@ def run(template_path, directory, header, netlist, vdd):
                 for band, start, count in plan]
         for job in jobs:
             job.result()
-    return measure.measure("tuning", template_path, directory)
 
 
 def main(argv=None):
@@ -119,16 +130,11 @@ def main(argv=None):
     directory, header, netlist, vdd = (os.environ[name] for name in names)
 
     try:
-        figures = run(args.deck, Path(directory), header, netlist, vdd)
+        run(args.deck, Path(directory), header, netlist, vdd)
     except (TuningError, measure.MeasureError) as error:
         print(f"tuning: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
-
-    for note in figures.notes:
-        print(f"tuning: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        print(measure.format_figure(name, value))
-    return 0
+    return measure.main(["tuning", args.deck, "--dir", directory])
 
 
 if __name__ == "__main__":

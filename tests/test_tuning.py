@@ -88,3 +88,18 @@ def test_main_needs_signoff_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tuning.main([str(DECK)]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Log errors
+# ----------------------------------------------------------------------------
+def test_log_errors_passes_the_expected_measure():
+    log = "period = 2.2e-09\nError: measure  period  trig(TARG) : out of interval\n"
+    assert tuning.log_errors(log) == []
+
+
+@pytest.mark.parametrize("line", ["Error: no such device or model name vband9",
+                                  "Error: measure  start  trig(TARG) : out of interval",
+                                  "  error on line 12: unknown parameter"])
+def test_log_errors_keeps_every_other_error(line):
+    assert tuning.log_errors(f"period = 2.2e-09\n{line}\n") == [line]
