@@ -1002,57 +1002,64 @@ the script before the core run of c8bee11.
 ----------------------------------------------
 
 The resizing of section 9.3 was repeated on the extraction itself (``make
-extracted``, rebandring/extracted.py), on the drawing of section 9.2 with a
-base of six units, before the change of section 9.10. Each trial edits a copy of the
-extracted netlist that the core testbench ran at a corner, so the drawn
-wiring stays while the holders, the gate, the inverters, the poly and the
-number of base units change. The wiring factor scales every extracted
-capacitor on a ring node and stands for a redrawn stage. The table gives the
-top at typical and slow_cold, band 0 at both ends of VCTRL at fast_hot, and
-the overlap of band 0 at 1.6 V with band 1 at 0.2 V at fast_hot, where the
-step between them is largest (extracted trials). The inverter trials also
-raise VBN by 0.2 V, so that the tail keeps its share of the period.
+extracted``, rebandring/extracted.py), on the core as built with eight base
+units. Each trial edits a copy of the extracted netlist that the core
+testbench ran at a corner, so the drawn wiring stays while the holders, the
+gate, the inverters, the poly and the number of base units change. The
+wiring factor scales every extracted capacitor on a ring node and stands for
+a redrawn stage. The inverter trials also raise VBN by 0.2 V, so that the
+tail keeps its share of the period. The table gives the top at typical and
+slow_cold, band 0 at both ends of VCTRL at fast_hot, the overlap of band 0 at
+1.6 V with band 1 at 0.2 V at fast_hot, where the step between them is
+largest, and the reach, which is the top at typical over band 0 at 0.2 V at
+fast_hot. Coverage at typical and fast_hot together needs a reach of at
+least 2.55 / 2.35 = 1.085 (extracted trials).
 
 .. table:: Resizing trials on the extracted core, GHz (extracted trials).
 
-   ============================  ===========  =============  ===============  ===============  ==================
-   Trial                         typical, 7   slow_cold, 7   fast_hot, 0 0.2  fast_hot, 0 1.6  overlap 0 to 1, ff
-   ============================  ===========  =============  ===============  ===============  ==================
-   as drawn                      1.891        1.312          1.749            1.975            6.9%
-   no wire on the ring nodes     2.493        1.749          2.263            2.602            8.9%
-   ring wire 0.6                 2.093        1.457          1.923            2.185            7.5%
-   holders half                  2.093        1.464          2.028            2.179            1.9%
-   no holders                    2.345        1.655          2.418            2.431            -4.5%
-   gate and holders 0.7          2.003        1.394          1.930            2.124            4.2%
-   base of 4 units               1.826        1.262          1.427            1.568            -2.7%
-   inverters 1.5                 2.087        1.482          1.942            2.278            12.9%
-   whole stage 1.5, poly 0.67    1.979        1.399          1.721            2.110            17.8%
-   wire 0.6, base 4              2.021        1.403          1.569            1.737            -2.0%
-   wire 0.6, holders half,       2.267        1.588          1.864            1.945            -7.3%
-   base 4
-   wire 0.6, gate 0.7, holders   2.364        1.659          2.007            2.078            -7.8%
+   ==============================  ==========  ============  ==============  ==============  ===========  =====
+   Trial                           typical, 7  slow_cold, 7  fast_hot, 0     fast_hot, 0     overlap 0-1  reach
+                                                             0.2 V           1.6 V           fast_hot
+   ==============================  ==========  ============  ==============  ==============  ===========  =====
+   as drawn                        1.939       1.348         1.920           2.227           12.8%        1.010
+   no wire on the ring nodes       2.554       1.797         2.480           2.928           14.8%        1.030
+   ring wire 0.6                   2.145       1.497         2.110           2.462           13.5%        1.016
+   holders half                    2.146       1.504         2.216           2.453           7.7%         0.968
+   no holders                      2.403       1.699         2.632           2.730           1.2%         0.913
+   gate and holders 0.7            2.049       1.429         2.114           2.372           9.2%         0.969
+   base of 4 units                 1.826       1.263         1.426           1.568           -2.6%        1.281
+   inverters 1.5                   2.128       1.509         2.073           2.486           17.5%        1.027
+   whole stage 1.5, poly 0.67      2.024       1.428         1.842           2.334           24.0%        1.098
+   wire 0.6, holders half          2.403       1.692         2.476           2.742           7.9%         0.970
+   wire 0.6, no holders            2.730       1.944         3.004           3.091           0.5%         0.909
+   wire 0.4, holders half          2.556       1.806         2.630           2.913           8.0%         0.972
+   wire 0.6, base 4                2.022       1.403         1.569           1.736           -2.0%        1.288
+   wire 0.6, holders half, base 4  2.267       1.589         1.863           1.944           -7.2%        1.217
+   wire 0.6, gate 0.7, holders     2.364       1.659         2.006           2.078           -7.8%        1.179
    0.35, base 4
-   wire 0.4, gate 0.7, holders   2.527        1.780          2.146            2.222            -7.7%
+   wire 0.4, gate 0.7, holders     2.528       1.781         2.145           2.223           -7.6%        1.179
    0.35, base 4
-   wire 0.6, no holders, base 4  2.579        1.828          2.299            2.208            -14.1%
-   ============================  ===========  =============  ===============  ===============  ==================
+   wire 0.6, no holders, base 4    2.579       1.829         2.299           2.208           -14.0%       1.122
+   ==============================  ==========  ============  ==============  ==============  ===========  =====
 
 Even with no wire at all on the ring nodes, which no drawing can reach, the
-top at typical is 2.49 GHz. Every change that speeds the ring further does
-so by shrinking band 0's window at fast_hot, through smaller holders or a
-smaller gate, and a narrower window no longer covers the step to band 1. A
-base of four units widens the span from typical's top to fast_hot's bottom
-from 1.08 to 1.28, but makes that step larger still. Only the last trial
-reaches 2.55 GHz at typical, and there band 0 falls with VCTRL at fast_hot
-and misses band 1 by 14%, which is the conflict of DR-34 again. Larger
-inverters with a stronger tail add 10% to the top, well short of the 35%
-needed, and ask the bias mirror for 0.2 V more VBN against a tail margin
-that was under 0.1 V with six base units. No trial comes within 25% of
-2.55 GHz at slow_cold.
+top at typical is only 2.55 GHz. Four trials reach 2.55 GHz at typical.
+Three of them speed up every band alike, so band 0 at fast_hot rises above
+2.35 GHz as well and their reach stays between 0.91 and 1.03. The fourth,
+with no holders and a base of four units, reaches 1.12, but its band 0 falls
+with VCTRL at fast_hot and misses band 1 by 14%, which is the conflict of
+DR-34 again. Smaller holders or a smaller gate lower the reach, because they
+narrow band 0's window at fast_hot, and a base of four units raises it to
+1.18 to 1.29 but opens a gap between bands 0 and 1. The only trial with both
+a reach above 1.085 and the bands overlapping is the whole stage scaled by
+1.5, whose top is 2.02 GHz at typical and whose VBN is 0.2 V higher than the
+bias mirror gives. No trial comes within 23% of 2.55 GHz at slow_cold.
 
 The rows of the top end therefore stay pending as out of reach with this
-ring on the drawn core, after three attempts on the extracted core, each
-with its best figure at typical and slow_cold:
+ring on the drawn core, after three attempts on the extracted core. The
+table gives each with its best top at typical and slow_cold among the
+designs that keep band 0 at fast_hot below 2.35 GHz and the bands
+overlapping there.
 
 .. table:: Attempts on coverage_high and top_frequency, extracted core.
 
@@ -1063,16 +1070,25 @@ with its best figure at typical and slow_cold:
    2       gate, holders, PMOS and VBN resized in place (section 9.3)  2.04 at typical,  development runs
                                                                        band 0 flat at
                                                                        fast_hot
-   3       trials of this section, bands 0 and 1 overlapping at        2.09 and 1.48     extracted trials
-           fast_hot
+   3       trials of this section                                      2.15 and 1.51     extracted trials
    ======  ==========================================================  ================  ==========================
 
-None of the trials was built. The core as built, with the eight base units
-of section 9.10, reaches 1.939, 1.348 and 2.567 GHz at typical, slow_cold and
-fast_hot (core run), the best figures of top_frequency. The same cause
-leaves typical_frequency (1.829 GHz, CI run) and supply_power (no figure)
-open, and kvco without a figure at typical and slow_cold, since no band
-reaches the ISM band there.
+None of the trials was built. The core as built reaches 1.939, 1.348 and
+2.567 GHz at typical, slow_cold and fast_hot (core run), the best figures of
+top_frequency. The same cause leaves typical_frequency (1.829 GHz, CI run)
+and supply_power (no figure) open, and kvco without a figure at typical and
+slow_cold, since no band reaches the ISM band there.
+
+The trials met three failures of their own. The extraction names a leg's
+drain and source in either order, so a first cut that looked for TAIL as the
+drain found only half of the legs and dropped too few units. It now takes
+either side. The core testbench reads 40 periods between 40 and 80 ns, which
+no band 0 at slow_cold completes below 1 GHz, so the trials read no band 0
+at slow_cold and rely on the edges testbench for that corner. Finally,
+signoff sim exits with 1 while top_frequency is missed, which stopped ``make
+extracted`` before the trials, so the target ignores that status, and the
+trials refuse a corner whose run left no netlist or a testbench that lacks a
+line they edit.
 
 9.9 Run time of the tuning testbench
 ------------------------------------

@@ -108,6 +108,63 @@ DR-26 to DR-34 by arithmetic on the revised plan and by trial rings.
    DR-32   Where the gate turns on and what sets the     measured   Confirmed by the tables: the gate turns on    tables (interstage.csv, ring_law.csv)
            span                                                     above 0.45 V and, at slow_cold, never at
                                                                     mid-swing
+   DR-33   Little speed at slow_cold, buffer copies      blocking   Inverters 4.5/13.5 um, 0.98 kohm poly,        corner run, 1.82 GHz at slow_cold, pending; buffer
+           take it                                                  copies of 4.2 to 4.4 fF; the 1.5 fF budget    run, 4.40 fF at slow_cold, pending
+                                                                    was missed
+   DR-34   Speed at slow_cold and tuning at fast_hot     blocking   Channel charge holders built; the speed half  trials, design notes 1.2 and 1.4; coverage_high
+           conflict                                                 stays open                                    pending
+   ======  ============================================  =========  ============================================  ====================================================
+
+
+3. Changes made while building
+==============================
+
+The blocks depart from the revised plan where it failed in simulation. These
+changes were checked by the testbenches, but they have not had the
+independent review that an architecture change needs, so
+architecture_review stays in signoff/pending.
+
+.. table:: Departures from the plan, found while building.
+
+   ======  ============================================  =========  ============================================  ====================================================
+   ID      Failing case                                  Severity   Change                                        Covered by, result
+   ======  ============================================  =========  ============================================  ====================================================
+   B-1     The asymmetric power-down state of DR-30      major      Every output pulled high, TAP released by     corner run, power_down and wake_up met
+           conducts through the shared TAIL                         the TAIL level
+   B-2     Weak bands fall as the gate turns on (DR-34)  blocking   Channel charge holders on every ring node     sign-off run, every band rises
+   B-3     A band pin high in power-down leaks through   major      A second series switch on EN in every leg     corner run, power_down 0.125 uA at fast_hot
+           its legs                                                 and in the replica
+   B-4     The driver mirrors leak 19 uA at fast_hot in  major      A supply switch on the mirrors                corner run, power_down; planted fault
+           power-down (development run)                                                                           driver_supply_switch_always_on
+   B-5     The driver does not reach the rails (DR-14)   moderate   Kept: the law is flat below 0.45 V and VCN    tables; kvco met, coverage not set by the window
+                                                                    stops 0.16 V below VDD
+   B-6     The replica drain follows XRES, not IBIAS     moderate   XRES sized at fast_hot for band 0             corner run, mirror: 0.105 to 0.130 V
+   B-7     Bias mismatch moves band 0 at fast_hot by 4%  major      None found; three attempts in design notes    mismatch run, coverage_low_mismatch 2.42 GHz,
+           sigma                                                    6.2                                           pending
+   B-8     ring_core cannot instantiate the buffer       minor      A device-for-device copy, compared by a test  pytest test_cells.py, pass
+           input network
+   B-9     The plan feeds every driver from the bias     minor      Transconductor on VCTRL with its own poly     tables (interstage.csv), VCN and VCP at each corner;
+           mirror; the built driver takes no reference              degeneration, so VCN and VCP follow the       not yet reviewed
+           current                                                  poly, not IBIAS
+   B-10    On the drawn core, bands 0 and 1 overlap by   major      Base of eight units instead of six (design    CI run, band_overlap 7.86% at slow_cold, 6.70% in
+           2.94% at slow_cold (CI run of c8bee11)                   notes 9.10)                                   the worst mismatch sample
+   ======  ============================================  =========  ============================================  ====================================================
+
+
+
+4. Findings that concern the layout
+===================================
+
+The drawn core (milestone 0.2, part 2) is where the findings on wire load,
+matching and bias capacitance are tested, and where the drawing itself
+departed from the plan. The table gives each with the run on the extracted
+core.
+
+.. table:: Findings tested on the drawn core, and layout departures.
+
+   ======  ============================================  =========  ============================================  ====================================================
+   ID      Failing case                                  Severity   Fix as built                                  Covered by, result
+   ======  ============================================  =========  ============================================  ====================================================
    DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency 1.94, 1.35 and 2.57 GHz
            takes some back                                          gap, about 10 fF of wire per ring node        against 2.6 GHz; CI run, coverage_high missed at
                                                                                                                   typical and slow_cold; out of reach after three

@@ -85,7 +85,7 @@ Every figure in this README and in doc/ names one of the runs below. The CI run,
 | drawn crossings run  | `make crossings` on commit d420e85, the drawn core with eight base units                                                  |
 | crossings run        | `make crossings` on commit e100c7e                                                                                        |
 | tables, trials       | `make tables`, `make sizing` and `make trials` on commit e100c7e                                                          |
-| extracted trials     | `make extracted` on commit 6f32f06 with rebandring/extracted.py added, the drawn core with six base units                 |
+| extracted trials     | `make extracted` on commit 05f5b5d, the drawn core with eight base units                                                  |
 
 A development run is a scratch deck or an earlier version of the drawing or of a testbench. CI does not repeat it, so its figures are a record, not a check.
 
