@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff tables sizing trials extracted crossings layout pictures
+.PHONY: check test signoff tables sizing trials bias extracted crossings layout pictures
 
 # ----------------------------------------------------------------------------
 # Verification
@@ -34,6 +34,10 @@ sizing:
 
 trials:
 	$(PYTHON) -m rebandring.trials
+
+# Leg bias over 30 fixed-seed mismatch samples, five corners
+bias:
+	$(PYTHON) -m rebandring.bias
 
 # Resizing trials on the extracted core, from the core testbench's runs.
 # signoff sim exits 1 while top_frequency is missed, so its status is

@@ -5,8 +5,8 @@ core top frequency of the drawn ring core on an ideal bias
 .include $ROOT/cells/output_buffer.spice
 
 .param vdd  = 1.8
-.param vbn  = 1.169
-.param vbc  = 0.849
+.param vbn  = 1.182
+.param vbc  = 1.043
 .csparam half = {vdd / 2}
 
 * ----------------------------------------------------------------------------

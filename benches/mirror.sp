@@ -47,15 +47,15 @@ vvbnload VBN      vbn_load 0
 iprobe   0        vbn_load dc 0 ac 1u
 xbank    0 EN tail_bank vbn_load BAND0 BAND1 BAND2 band_bank
 
-* TAIL follows the replica drain, so each leg sees the replica's own bias
+* TAIL follows the lower replica branch, so each leg sees that branch's bias
 vtailmeas tail_bank tail_hold 0
-etail     tail_hold 0 xbias.replica 0 1
+etail     tail_hold 0 xbias.replica_mid 0 1
 
 .control
 set num_threads=1
 * units of the band bank
 let n_leg         = 2
-let base_units    = 6
+let base_units    = 10
 let ibias_nominal = 20u
 save VDD VBN VBC EN IBIAS vbn_load xbias.kick xbias.replica i(vbiasvdd) i(vtailmeas) i(vibias) i(vvbnload)
 

@@ -29,49 +29,59 @@ XINOFF     input            en_n             VSS              VSS  sky130_fd_pr_
 * ----------------------------------------------------------------------------
 * PMOS mirror, 10 uA units
 * ----------------------------------------------------------------------------
+* The leg conductance follows the ratio of the VBN feed to the VBC feed, so
+* the lower devices are 4/0.7 um. At 4/0.35 um their offset alone spread the
+* leg conductance by 11% sigma at ff, 1.98 V and -40 C. Longer ones slow the
+* mirror node until VBC lags the kick and VBN overshoots.
 XCOPY1     copy_mid1        input            VSS              VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1
 XCOPYC1    mirror           input            copy_mid1        VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 XCOPY2     copy_mid2        input            VSS              VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1
 XCOPYC2    mirror           input            copy_mid2        VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-XDIODE1    diode_mid1       mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XDIODE1    diode_mid1       mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XDIODEC1   mirror           mirror           diode_mid1       VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-XDIODE2    diode_mid2       mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XDIODE2    diode_mid2       mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XDIODEC2   mirror           mirror           diode_mid2       VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 XMIROFF    mirror           EN               VDD              VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 
 * 20 uA into VBN, 20 uA into VBC
-XFEEDN1    vbn_feed_mid1    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XFEEDN1    vbn_feed_mid1    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XFEEDNC1   VBN              mirror           vbn_feed_mid1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-XFEEDN2    vbn_feed_mid2    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XFEEDN2    vbn_feed_mid2    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XFEEDNC2   VBN              mirror           vbn_feed_mid2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-XFEEDC1    vbc_feed_mid1    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XFEEDC1    vbc_feed_mid1    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XFEEDCC1   VBC              mirror           vbc_feed_mid1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
-XFEEDC2    vbc_feed_mid2    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.35  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
+XFEEDC2    vbc_feed_mid2    mirror           VDD              VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.7   ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1
 XFEEDCC2   VBC              mirror           vbc_feed_mid2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32   as=2.32   pd=16.58 ps=16.58 nf=1
 
 * ----------------------------------------------------------------------------
-* Replica leg, VBN from the cascode drain
+* Replica, VBN from the cascode drain
 * ----------------------------------------------------------------------------
-* XREP, XREPW and XREPE must stay equal to a leg of band_unit and its two
-* switches, and so must XDETL, XDETW and XDETE.
+* Two leg branches in series, each equal to a leg of band_unit with its two
+* switches, and so is XDETL, XDETW, XDETE. The lower branch sees about 0.12 V
+* like a leg in the bank, while the cascode offsets act on the whole drain of
+* about 0.28 V. One branch at 0.09 V let a few millivolts of offset move
+* every leg by 12% sigma at ff, 1.98 V and -40 C.
 XCAS1      VBN              VBC              replica          VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 XCAS2      VBN              VBC              replica          VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XREP       replica          VBN              replica_switch   VSS  sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.174  as=0.174  pd=1.78  ps=1.78  nf=1
-XREPW      replica_switch   EN               replica_enable   VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
-XREPE      replica_enable   EN               VSS              VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+XREP1      replica          VBN              replica_switch1  VSS  sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.174  as=0.174  pd=1.78  ps=1.78  nf=1
+XREPW1     replica_switch1  EN               replica_enable1  VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+XREPE1     replica_enable1  EN               replica_mid      VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+XREP2      replica_mid      VBN              replica_switch2  VSS  sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.174  as=0.174  pd=1.78  ps=1.78  nf=1
+XREPW2     replica_switch2  EN               replica_enable2  VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+XREPE2     replica_enable2  EN               VSS              VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
 XVBNOFF    VBN              en_n             VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 
 * ----------------------------------------------------------------------------
 * VBC, cascode diode over the poly level
 * ----------------------------------------------------------------------------
 * The diode matches the replica cascode, so the replica drain sits at the drop
-* of XRES, 20 uA times 5.43 kohm (48.2 ohm/sq, 50 / 0.444 squares), plus the
-* switches, about 0.11 V. It is set so that band 0 at fast_hot stays below
-* 2.35 GHz, which the weak legs there feel most. The leg conductance
-* therefore follows 1/XRES.
+* of XRES, 20 uA times 13.9 kohm (48.2 ohm/sq, 128 / 0.444 squares), plus the
+* switch, about 0.28 V. It is set so that a leg at typical conducts what it
+* did with one replica branch over 5.43 kohm. The leg conductance therefore
+* follows 1/XRES.
 XVBCD1     VBC              VBC              level            VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 XVBCD2     VBC              VBC              level            VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XRES       level            level_switch     sky130_fd_pr__res_generic_po w=0.5  l=50
+XRES       level            level_switch     sky130_fd_pr__res_generic_po w=0.5  l=128
 XVBCW      level_switch     EN               VSS              VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
 XVBCOFF    VBC              en_n             VSS              VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 
@@ -81,10 +91,10 @@ XVBCOFF    VBC              en_n             VSS              VSS  sky130_fd_pr_
 * The kick current into VBN is the excess of a reference branch over a
 * detector leg, both under cascodes at VBC. The comparison is between the leg
 * conductance and 1/XRREF, so it holds while the mirror is still settling.
-* XRREF is 6.30 kohm (48.2 ohm/sq, 58 / 0.444 squares), which puts the level
-* 7 to 11% of the leg current below the final VBN, enough to keep a detector
-* leg a few percent weaker than the replica below it. The kick ends on the
-* level, and the replica loop covers the rest.
+* XRREF is 12.6 kohm (48.2 ohm/sq, 116 / 0.444 squares). The detector is one
+* branch across the whole replica drain, so it trips below the final VBN
+* even where its offset makes it weaker than the replica. The kick ends on
+* the level, and the replica loop covers the rest.
 
 * kick low while kicking, late copies for the detector cut
 XSENSEP1   sense_n          sense            VDD              VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
@@ -128,7 +138,7 @@ XREFP      excess           detector_load    VDD              VDD  sky130_fd_pr_
 XREFS      excess           late_n           reference_top    VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 XREFC1     reference_top    vbc_detector     reference_level  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 XREFC2     reference_top    vbc_detector     reference_level  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XRREF      reference_level  reference_switch sky130_fd_pr__res_generic_po w=0.5  l=58
+XRREF      reference_level  reference_switch sky130_fd_pr__res_generic_po w=0.5  l=116
 XREFW      reference_switch EN               VSS              VSS  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
 
 * kick current

@@ -819,12 +819,12 @@ and a row of poly resistors for the driver and the dummies. Outside the ring
 stages, every row routes through met2 tracks beside it, one per net, and
 met3 spines join the tracks of a net in different rows.
 
-The band units stand in one row in common-centroid order (dummy, base 1,
-base 2, band 2, base 3, band 2, band 1, band 0, band 1, band 2, base 4, band
-2, base 5, base 6, dummy, and two base units more since section 9.10), so
-each group's centroid is the row's centre, inside a closed substrate guard
-ring. Each ring stage is a cell of its own,
-and the three are placed by the same code 7.6 um apart. In a stage the NMOS
+The band units stand in one row in common-centroid order (dummy, base 1 to
+4, band 2, base 5, band 2, band 1, band 0, band 1, band 2, base 6, band 2,
+base 7 to 10, dummy, with ten base units since section 9.12), so each
+group's centroid is the row's centre, inside a closed substrate guard ring.
+Each ring stage is a cell of its own, and the three are placed by the same
+code 7.6 um apart. In a stage the NMOS
 stand under the PMOS, and the drains and outputs cross the 3.9 um gap
 between them in straight met1. The gap holds the stage's drain bus and the
 three ring links in met2. Every link spans the three stages between a drain
@@ -851,8 +851,9 @@ ring PMOS three of 4.5 um, the driver's supply switch eight of 8 um, its
 mirrors four of 8 um each and its NMOS two of 8 um. Where fingers share a
 strip, the netlist gives each finger half of it in ad, as, pd and ps.
 
-The cell measures 11,057 um2 (core run of c8bee11), against the 5,000 um2 that the plan
-budgets, and stays in the budgets row of signoff/pending.
+The cell measured 11,057 um2 in this drawing (core run of c8bee11) and
+measures 13,781 um2 with ten base units (core run), against the 5,000 um2
+that the plan budgets, and stays in the budgets row of signoff/pending.
 
 9.2 Extraction takes a quarter of the ring's speed
 ---------------------------------------------------
@@ -1153,3 +1154,100 @@ coverage_high misses at all four, as at slow_cold and typical, which is the
 out-of-reach case of section 9.8. At fast_hot with the passives high, VBC
 still rises 8.6 mV and VBN 1.5 mV above their final values after the kick
 (crossing_bias_overshoot).
+
+9.12 Band overlap under mismatch at 1.98 V and -40 C
+-----------------------------------------------------
+
+The mismatch rows ran at typical, slow_cold and fast_hot only. At the
+cold, high-supply crossings of the specification's ranges, 1.98 V and
+-40 C with fast transistors and passives low or slow transistors and
+passives high, bands 0 and 1 overlapped by 3.16% and 4.22% nominally and
+by 1.13% and 2.59% in the worst of the five fixed-seed samples (row run of
+603519f). The row band_overlap_mismatch_cold_high_supply now holds the
+edges testbench to the band_overlap limit there.
+
+Two causes met. At -40 C and 1.98 V the inverters are at their strongest, so
+the tail sets most of band 0's period, and with eight base units the step
+from band 0 to band 1 was 5.7% against a window of 9.0% with fast
+transistors (development run of the edges testbench). Second, every leg took
+its gate voltage from one replica branch whose drain sat at 0.09 V, the
+difference between the VBC diode's and the replica cascode's gate-source
+voltages over the drop of XRES. The bias spread script (``make bias``,
+rebandring/bias.py) gives the leg conductance over 30 fixed-seed samples.
+Run with the mismatch of every device but one group removed (``mult`` set
+to 1e8 on the other instances, which the kit's models use only in the
+mismatch term), it split the 11.9% sigma at ff, 1.98 V and -40 C as
+follows (development runs).
+
+.. table:: Leg conductance spread from each device group alone, ff, 1.98 V and -40 C, one replica branch (development runs).
+
+   ======================================  ===========
+   Devices with mismatch                   Sigma
+   ======================================  ===========
+   lower PMOS of the VBN and VBC feeds     10.7%
+   replica cascode XCAS1, XCAS2            5.4%
+   replica leg XREP                        3.9%
+   VBC diode XVBCD1, XVBCD2                3.6%
+   XRES                                    1.8%
+   NMOS input mirror and cut switch        1.3%
+   ======================================  ===========
+
+The feeds lead because the drain voltage is the drop of the VBC feed's
+current in XRES, while the replica carries the VBN feed's current, so the
+leg conductance follows the ratio of the two feeds, and each feed's offset
+also moves the cascode gate-source voltage against a drain of only 0.09 V.
+
+The fix has three parts. The base has ten units instead of eight (bank
+row dummy, base 1 to 4, band 2, base 5, band 2, band 1, band 0, band 1,
+band 2, base 6, band 2, base 7 to 10, dummy). The replica is two leg
+branches in series, each a copy of a leg with its two switches, with XRES
+lengthened from 50 to 128 um, so the drain is 0.28 V at typical and the
+lower branch sees about 0.12 V as a leg in the bank does. The lower PMOS of
+the feeds and the mirror diode are 4/0.7 um instead of 4/0.35 um. XRREF
+went from 58 to 116 um, so the detector leg, which spans the whole replica
+drain, still trips below the final VBN. The table gives the bias spread
+script on both designs (bias spread runs).
+
+.. table:: Bias over 30 fixed-seed samples, one replica branch and eight base units (17d8d6d) against the design as built (bias spread runs).
+
+   ===============  ==================  ==================  ==================  ==================
+   Corner           VBN sigma, mV       leg sigma           overshoot, mV       settling, ns
+   ===============  ==================  ==================  ==================  ==================
+   typical          51.9 / 16.9         9.07% / 2.86%       23.6 / 0.0          31.4 / 21.6
+   slow_cold        34.8 / 16.2         8.74% / 3.44%       5.4 / 0.2           23.4 / 20.6
+   fast_hot         71.2 / 20.5         9.34% / 2.84%       22.4 / 0.0          43.4 / 25.2
+   ff, 1.98 V,      50.9 / 15.9         11.85% / 3.64%      33.3 / 5.2          24.7 / 15.5
+   -40 C
+   ss, 1.98 V,      35.3 / 16.5         9.02% / 3.57%       35.4 / 0.2          22.3 / 17.3
+   -40 C
+   ===============  ==================  ==================  ==================  ==================
+
+The overshoot and the settling are the worst sample's: the peak of VBN
+above its final value after the enable edge, and the last time VBN lies
+more than 1 mV from it. The new replica moves the nominal leg conductance
+by +2.3% at typical, +12.7% at slow_cold, -3.0% at fast_hot, and +2.2% and
++12.9% at the two cold, high-supply crossings, because the stack's drain
+runs deeper into the triode region where the threshold is high. With both
+changes band 0's step to band 1 is 2.9% against a window of 12.2% at ff,
+1.98 V and -40 C (5.7% against 9.1% before), and the row is met with 7.46%
+in the worst sample there and 11.56% with slow transistors (CI run).
+
+Four versions of the bias failed on the way, each on the kick (development
+runs of the bias spread script):
+
+- A replica of two chains of two leg branches, at the old drain of 0.1 V,
+  kept the nominal conductance within 1.1% of the old design at every
+  corner, but with the feeds unchanged VBN overshot by up to 86 mV in
+  samples at ss, 1.98 V and -40 C. Raising XRREF to 62 and 66 um did not
+  cure it.
+- On that replica, lower feed devices of 8/0.7 um cut the conductance
+  spread to 7.1% at ff, 1.98 V and -40 C, but slowed the mirror node, so
+  VBC lagged while the kick charged VBN, and VBN still overshot by up to
+  61 mV in samples. At 16/1.4 um the kick ended 31 to 39 ns after the
+  enable edge instead of 12 to 16 ns.
+- On that replica with 8/0.7 um feeds, a replica cascode and VBC diode of
+  2/1 or 4/2 um, with or without the same change to the detector's
+  cascodes, overshot by 29 to 373 mV without mismatch at its worst corner.
+- The two-branch replica as built, with XRREF at 52 to 90 um, put the
+  detector's level too close to the final VBN and overshot by 33 to 102 mV
+  in samples at ff, 1.98 V and -40 C.

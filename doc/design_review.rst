@@ -148,6 +148,9 @@ architecture_review stays in signoff/pending.
            current                                                  poly, not IBIAS
    B-10    On the drawn core, bands 0 and 1 overlap by   major      Base of eight units instead of six (design    CI run, band_overlap 7.86% at slow_cold, 6.70% in
            2.94% at slow_cold (CI run of c8bee11)                   notes 9.10)                                   the worst mismatch sample
+   B-11    Bands 0 and 1 overlap by 1.13% under          major      Ten base units, two-branch replica, feed      CI run, band_overlap_mismatch_cold_high_supply
+           mismatch at ff, 1.98 V, -40 C (row run of                PMOS 4/0.7 um (design notes 9.12)             7.46%, met
+           603519f)
    ======  ============================================  =========  ============================================  ====================================================
 
 

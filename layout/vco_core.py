@@ -593,7 +593,7 @@ def flip(names, start):
 
 
 def bank_row():
-    order = ["XDUMMY1"] + [f"XUNIT{k}" for k in (1, 2, 3, 12, 4, 13, 10, 9, 11, 14, 5, 15, 6, 7, 8)] + ["XDUMMY2"]
+    order = ["XDUMMY1"] + [f"XUNIT{k}" for k in (1, 2, 3, 4, 14, 5, 15, 12, 11, 13, 16, 6, 17, 7, 8, 9, 10)] + ["XDUMMY2"]
     entries = []
     for unit in order:
         u = f"XBANK.{unit}."

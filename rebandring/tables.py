@@ -158,8 +158,9 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def header(corner_name):
-    corner = CORNERS[corner_name]
+def header(corner_name, seed=0):
+    """Model includes for a corner, by name or as a Corner, with mismatch drawn for a seed."""
+    corner = corner_name if isinstance(corner_name, Corner) else CORNERS[corner_name]
     combined = pdk_root() / "sky130A" / "libs.tech" / "combined"
     includes = [
         f"continuous/parameters_fet_{corner.fet}.spice",
@@ -176,9 +177,11 @@ def header(corner_name):
         f"rescap/{corner.rescap}.spice",
         f"rescap/{corner.rescap}__lin.spice",
     ]
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {combined / name}" for name in includes]
+    if seed:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {corner.temp}")
     return "\n".join(lines) + "\n"
 

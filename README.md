@@ -13,7 +13,7 @@ The signal flow is shown below. vco_core, the ring core with its band bank, is t
    |      |              |                     |
  +-v------v-----+  VBN +=v=============+       |
  | bias_mirror  |----->| band_bank     |       |      vco_core, drawn:
- | replica leg, |  VBC | base 8 units, |       |      the double-lined
+ | replica,     |  VBC | base 10 units,|       |      the double-lined
  | cascode, kick|      | units 1, 2, 4 |       |      blocks
  +--------------+      +======+========+       |
                               | TAIL           |
@@ -46,8 +46,8 @@ The blocks are sized as follows.
 | Block         | Main devices                                                                      |
 |---------------|-----------------------------------------------------------------------------------|
 | ring_core     | inverters N 4.5 um (low threshold), P three fingers of 4.5 um, L 0.15 um; gate N 1.2 um, P 3.6 um; poly 0.98 kohm; holders equal to the gate |
-| band_bank     | unit of 2 legs of 0.6/0.3 um, each with two series switches; base 8 units, bands 1, 2 and 4 units |
-| bias_mirror   | one replica leg at about 0.1 V, cascode at VBC, level-terminated kick             |
+| band_bank     | unit of 2 legs of 0.6/0.3 um, each with two series switches; base 10 units, bands 1, 2 and 4 units |
+| bias_mirror   | replica of two leg branches in series at about 0.28 V, cascode at VBC, level-terminated kick |
 | output_buffer | 2 x 2 um MIM coupling, self-biased low-threshold first inverter, tapered stages   |
 
 ## 2. Commands
@@ -62,7 +62,7 @@ The tests run pytest on the measurement code and then the same sign-off, as CI d
 
 `make layout` draws vco_core into build/gds/vco_core.gds, and `make signoff` runs it first. `make pictures` renders doc/vco_core_layout.png from that file with KLayout's Python module ($PYTHON_EXE).
 
-`make tables` writes the gm/ID, inverter-delay, ring-with-tail, tuning-law, replica and interstage-resistance tables under build/tables, and `make sizing` prints the band plan that those tables predict against its targets. `make trials` runs the bare trial rings at both ends of coverage, `make extracted` runs the resizing trials on copies of the extracted core (design notes 9.8), and `make crossings` runs each block's short testbenches at the crossing corners. None of these five is part of CI.
+`make tables` writes the gm/ID, inverter-delay, ring-with-tail, tuning-law, replica and interstage-resistance tables under build/tables, and `make sizing` prints the band plan that those tables predict against its targets. `make trials` runs the bare trial rings at both ends of coverage, `make bias` gives the spread of VBN, the leg conductance and the start-up kick over 30 fixed-seed mismatch samples at five corners (design notes 9.12), `make extracted` runs the resizing trials on copies of the extracted core (design notes 9.8), and `make crossings` runs each block's short testbenches at the crossing corners. None of these six is part of CI.
 
 ## 3. Sign-off tool
 
