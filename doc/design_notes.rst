@@ -212,7 +212,8 @@ IBIAS times XRES and the leg conductance follows 1/XRES: the drain is
 0.105 V at fast_hot and 0.130 V at slow_cold (corner run, mirror). At
 fast_hot the low resistor corner made the legs 6% stronger, and band 0 rose
 to 2.44 GHz (development run). XRES was lengthened from 44 to 50 um, which
-brought band 0 to 2.324 GHz there (mismatch run).
+brought band 0 to 2.324 GHz there (mismatch run). Section 9.12 replaces the
+single replica branch with two in series over 128 um of XRES.
 
 3.4 Bias mirror
 ---------------
@@ -241,7 +242,7 @@ by 6% sigma, the replica drain by 13 mV sigma about 0.12 V, and the bench's
 own IBIAS mirror by 2.7%. Overlap holds because the bands move together, but
 band 0 at 0.2 V at fast_hot, the setting that the tail limits most, spreads
 by 4% sigma (mismatch run), and coverage_low has only 1.2% of margin there.
-Section 6.2 gives the attempts.
+Section 6.2 gives the attempts, and section 9.12 the bias as now built.
 
 4. Output buffer
 ================
@@ -1074,10 +1075,12 @@ overlapping there.
    3       trials of this section                                      2.15 and 1.51     extracted trials
    ======  ==========================================================  ================  ==========================
 
-None of the trials was built. The core as built reaches 1.939, 1.348 and
-2.567 GHz at typical, slow_cold and fast_hot (core run), the best figures of
-top_frequency. The same cause leaves typical_frequency (1.829 GHz, CI run)
-and supply_power (no figure) open, and kvco without a figure at typical and
+None of the trials was built. The core with eight base units reached
+1.939, 1.348 and 2.567 GHz at typical, slow_cold and fast_hot (core run of
+d420e85), and with the ten of section 9.12 it reaches 1.982, 1.399 and
+2.599 GHz (core run), the best figures of top_frequency. The same cause
+leaves typical_frequency (1.864 GHz, CI run) and supply_power (no figure)
+open, and kvco without a figure at typical and
 slow_cold, since no band reaches the ISM band there.
 
 The trials met three failures of their own. The extraction names a leg's
@@ -1101,7 +1104,8 @@ command (rebandring/tuning.py): one ngspice run does the coarse pass and
 writes the step table, then each band with fine steps runs in an ngspice of
 its own, and rebandring.measure reads the records as before. The seven fine
 runs at fast_hot run side by side after the coarse pass, which took 601 s,
-and together took 205 s, so the whole testbench took 806 s (CI run). Run
+and together took 205 s, so the whole testbench took 806 s (CI run of
+d420e85). Run
 on the drawing of c8bee11, the split testbench gave exactly the figures of
 that drawing's single deck (kvco 0.751 GHz/V and start_up 3.15 ns at
 fast_hot, development run against the CI run of c8bee11).
@@ -1119,41 +1123,60 @@ band 0, band 1, band 2, base 5, band 2, base 6 to 8, dummy. The step from
 band 0 to band 1 at slow_cold fell to 3.2%, band 0's window grew to 11.7%,
 and the least overlap became 7.86% at slow_cold, 9.39% at typical and 10.97%
 at fast_hot, with 6.70%, 7.78% and 9.00% in the worst mismatch samples (CI
-run). Band 7 gets two more units as well, and coverage_high is now met at
-fast_hot (2.578 GHz). The stronger base also lowers TAIL in band 0, so VBN
+run of d420e85). Band 7 gets two more units as well, and coverage_high was
+then met at fast_hot (2.578 GHz). The stronger base also lowers TAIL in band 0, so VBN
 minus the leg threshold minus the TAIL peak grew from 0.087 to 0.167 V at
-slow_cold, above the 0.1 V of the sizing table. The cell grows to
-12,419 um2 (core run).
+slow_cold, above the 0.1 V of the sizing table. The cell grew to
+12,419 um2 (core run of d420e85). Section 9.12 takes the base to ten
+units.
 
 9.11 Crossings on the drawn core
 --------------------------------
 
-``make crossings`` was run again on the drawn core with eight base units
-(drawn crossings run), with the same testbenches and corners as section 6.3.
-The table gives the figures.
+``make crossings`` was run on the drawn core with ten base units and the
+two-branch replica of section 9.12 (drawn crossings run), with the
+testbenches and corners of section 6.3: slow_hot, fast_hot at 1.62 V, and
+slow_cold and fast_hot with the passives opposite the transistors. The
+cold, high-supply crossings are not in this run. The row
+band_overlap_mismatch_cold_high_supply holds them in CI. The table gives
+the figures.
 
-.. table:: Crossing corners, extracted core (drawn crossings run).
+.. table:: Crossing corners, extracted core (drawn crossings run; slow_hot bands from a development run).
 
    ===============================  ============  =============  ===============  ===============
    Figure                           slow_hot      fast_hot,      slow_cold,       fast_hot,
                                                   1.62 V         passives low     passives high
    ===============================  ============  =============  ===============  ===============
-   bands, GHz                       1.04 to 1.34  1.62 to 2.04   1.19 to 1.49     1.64 to 2.34
-   least overlap, %                 10.12         8.54           6.69             9.02
-   wake-up settling, ns             23.4          22.6           23.5             19.4
-   frequency at 0.9 V, GHz          1.272         1.977          1.396            2.251
-   swing, %                         99.3          98.4           99.4             99.0
-   duty, %                          52.4          52.4           48.7             53.3
+   bands, GHz                       1.09 to 1.37  1.69 to 2.07   1.25 to 1.51     1.79 to 2.43
+   least overlap, %                 12.34         10.19          8.48             15.85
+   wake-up settling, ns             26.0          24.8           24.8             19.2
+   frequency at 0.9 V, GHz          1.299         2.007          1.418            2.321
+   swing, %                         99.3          98.4           99.4             98.8
+   duty, %                          52.4          52.5           49.0             53.5
    power-down current, uA           0.033         0.121          0.025            0.146
-   VBN, V                           1.224         1.198          1.205            1.094
+   VBN, V                           1.256         1.199          1.215            1.124
+   VBN and VBC overshoot, mV        0 and 0       0 and 0        0 and 0          0 and 0
    buffer input load, fF            4.49          3.84           3.75             4.61
    ===============================  ============  =============  ===============  ===============
 
-Every block works at every crossing, and the bands overlap by 6.7% or more.
-coverage_high misses at all four, as at slow_cold and typical, which is the
-out-of-reach case of section 9.8. At fast_hot with the passives high, VBC
-still rises 8.6 mV and VBN 1.5 mV above their final values after the kick
-(crossing_bias_overshoot).
+At these four crossings every block works and the bands overlap by 8.4% or
+more. coverage_high misses at all four, as at slow_cold and typical, which
+is the out-of-reach case of section 9.8. VBN and VBC no longer rise above
+their final values after the kick. With eight base units and one replica
+branch, VBC overshot by 8.6 mV at fast_hot with the passives high (drawn
+crossings run of d420e85).
+
+One testbench fails at slow_hot. After VCTRL falls from 1.6 to 0.2 V, band
+7 still drifts by 0.103% between the two halves of the edges testbench's
+read window, which opens 24 ns after the step, against the 0.1% settling
+test, so the testbench gives no figures there. The drift follows only the
+falls of VCTRL, while after each rise the frequency holds within 0.02% from
+4 ns on, which points at the gate driver's slow recovery below its
+threshold (section 2.1). The core with eight base units passed the same
+test there (drawn crossings run of d420e85). With 36 ns of
+settling and 48 ns steps every window settles, and the bands are those of
+the table (development run). This case is listed in signoff/pending
+(crossing_vctrl_step_settling).
 
 9.12 Band overlap under mismatch at 1.98 V and -40 C
 -----------------------------------------------------
@@ -1168,16 +1191,16 @@ edges testbench to the band_overlap limit there.
 
 Two causes met. At -40 C and 1.98 V the inverters are at their strongest, so
 the tail sets most of band 0's period, and with eight base units the step
-from band 0 to band 1 was 5.7% against a window of 9.0% with fast
+from band 0 to band 1 was 5.7% against a window of 9.1% with fast
 transistors (development run of the edges testbench). Second, every leg took
 its gate voltage from one replica branch whose drain sat at 0.09 V, the
 difference between the VBC diode's and the replica cascode's gate-source
 voltages over the drop of XRES. The bias spread script (``make bias``,
 rebandring/bias.py) gives the leg conductance over 30 fixed-seed samples.
-Run with the mismatch of every device but one group removed (``mult`` set
-to 1e8 on the other instances, which the kit's models use only in the
-mismatch term), it split the 11.9% sigma at ff, 1.98 V and -40 C as
-follows (development runs).
+The same measurement with the mismatch of every device but one group
+removed, the bank's legs included (``mult`` set to 1e8 on the other
+instances, which the kit's models use only in the mismatch term), split
+the spread at ff, 1.98 V and -40 C as follows (development runs).
 
 .. table:: Leg conductance spread from each device group alone, ff, 1.98 V and -40 C, one replica branch (development runs).
 
@@ -1232,8 +1255,16 @@ changes band 0's step to band 1 is 2.9% against a window of 12.2% at ff,
 1.98 V and -40 C (5.7% against 9.1% before), and the row is met with 7.46%
 in the worst sample there and 11.56% with slow transistors (CI run).
 
-Four versions of the bias failed on the way, each on the kick (development
-runs of the bias spread script):
+Every other row holds where it held, and each figure of the top end rose.
+In the CI run band_overlap_mismatch is 11.06, 10.14 and 11.78% at typical,
+slow_cold and fast_hot, coverage_high 1.988, 1.402 and 2.610 GHz, its worst
+samples 1.985, 1.398 and 2.607 GHz, and coverage_low_mismatch at fast_hot
+2.082 GHz. top_frequency rose to 1.982, 1.399 and 2.599 GHz (core run).
+Wake-up takes 21.3 to 24.6 ns, and VBN minus the leg threshold minus the
+TAIL peak is 0.289 to 0.298 V over the three corners.
+
+Four versions of the bias failed on the way, each on the kick, in the same
+measurement over 30 samples (development runs):
 
 - A replica of two chains of two leg branches, at the old drain of 0.1 V,
   kept the nominal conductance within 1.1% of the old design at every

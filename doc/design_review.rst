@@ -168,18 +168,18 @@ core.
    ======  ============================================  =========  ============================================  ====================================================
    ID      Failing case                                  Severity   Fix as built                                  Covered by, result
    ======  ============================================  =========  ============================================  ====================================================
-   DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency 1.94, 1.35 and 2.57 GHz
+   DR-33   Little speed at slow_cold, and extraction     blocking   Stacked stage cells with the links in the     core run, top_frequency 1.982, 1.399 and 2.599 GHz
            takes some back                                          gap, about 10 fF of wire per ring node        against 2.6 GHz; CI run, coverage_high missed at
                                                                                                                   typical and slow_cold; out of reach after three
                                                                                                                   attempts (design notes 9.8), pending
-   DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run of c8bee11, 27.8 fF of wiring on VBN;
-                                                                    own channel                                   CI run, wake_up 20.7 to 22.8 ns, met
+   DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run, 36.3 fF of wiring on VBN; CI run,
+                                                                    own channel                                   wake_up 21.3 to 24.6 ns, met
    DR-30   Identical stages for a defined restart        major      Three stage cells placed by the same code,    core run of c8bee11, links 9.40 to 9.60 fF,
                                                                     links of equal length                         drains 11.04 to 11.63 fF; CI run, start_up and
                                                                                                                   wake_up met
-   DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    CI run, band_overlap 7.86% at slow_cold and 6.70%
-                                                                    dummies at both ends, guard ring; base of     in the worst mismatch sample, met
-                                                                    eight units (design notes 9.10)
+   DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    CI run, band_overlap 11.42% at slow_cold and
+                                                                    dummies at both ends, guard ring; base of     7.46% in the worst mismatch sample at 1.98 V and
+                                                                    ten units (design notes 9.12)                 -40 C, met
    L-1     An array of the three interstage resistors    moderate   Each stage's resistor in its own cell, two    core run, lvs met; design notes 9.1
            needs tracks across the stages                           strips in series with identical wiring
    L-2     The driver's 27.4 kohm loads are 167 um of    minor      Ten strips of 16.7 um in series, merged by    core run, lvs met
