@@ -92,9 +92,9 @@ XVBCOFF    VBC              en_n             VSS              VSS  sky130_fd_pr_
 * detector leg, both under cascodes at VBC. The comparison is between the leg
 * conductance and 1/XRREF, so it holds while the mirror is still settling.
 * XRREF is 12.6 kohm (48.2 ohm/sq, 116 / 0.444 squares). The detector is one
-* branch across the whole replica drain, so it trips below the final VBN
-* even where its offset makes it weaker than the replica. The kick ends on
-* the level, and the replica loop covers the rest.
+* branch across the whole replica drain, and with this level the kick ends
+* between 1 mV above and 21 mV below the final VBN under mismatch. The kick
+* ends on the level, and the replica loop covers the rest.
 
 * kick low while kicking, late copies for the detector cut
 XSENSEP1   sense_n          sense            VDD              VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
