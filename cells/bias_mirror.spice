@@ -93,7 +93,7 @@ XVBCOFF    VBC              en_n             VSS              VSS  sky130_fd_pr_
 * conductance and 1/XRREF, so it holds while the mirror is still settling.
 * XRREF is 12.6 kohm (48.2 ohm/sq, 116 / 0.444 squares). The detector is one
 * branch across the whole replica drain, and with this level the kick ends
-* between 1 mV above and 21 mV below the final VBN under mismatch. The kick
+* between 1 mV above and 22 mV below the final VBN under mismatch. The kick
 * ends on the level, and the replica loop covers the rest.
 
 * kick low while kicking, late copies for the detector cut

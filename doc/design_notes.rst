@@ -1192,7 +1192,7 @@ edges testbench to the band_overlap limit there.
 Two causes met. At -40 C and 1.98 V the inverters are at their strongest, so
 the tail sets most of band 0's period, and with eight base units the step
 from band 0 to band 1 was 5.7% against a window of 9.1% with fast
-transistors (development run of the edges testbench). Second, every leg took
+transistors (row run of 603519f, the run without mismatch). Second, every leg took
 its gate voltage from one replica branch whose drain sat at 0.09 V, the
 difference between the VBC diode's and the replica cascode's gate-source
 voltages over the drop of XRES. The bias spread script (``make bias``,
@@ -1236,10 +1236,10 @@ script on both designs (bias spread runs).
    ===============  ==================  ==================  ==================  ==================
    Corner           VBN sigma, mV       leg sigma           overshoot, mV       settling, ns
    ===============  ==================  ==================  ==================  ==================
-   typical          51.9 / 16.9         9.07% / 2.86%       23.6 / 0.0          31.4 / 21.6
-   slow_cold        34.8 / 16.2         8.74% / 3.44%       5.4 / 0.2           23.4 / 20.6
-   fast_hot         71.2 / 20.5         9.34% / 2.84%       22.4 / 0.0          43.4 / 25.2
-   ff, 1.98 V,      50.9 / 15.9         11.85% / 3.64%      33.3 / 5.2          24.7 / 15.5
+   typical          51.9 / 16.9         9.07% / 2.86%       23.6 / 0.0          31.5 / 21.8
+   slow_cold        34.8 / 16.2         8.74% / 3.44%       5.4 / 0.2           23.5 / 20.7
+   fast_hot         71.2 / 20.5         9.34% / 2.84%       22.4 / 0.0          43.6 / 25.3
+   ff, 1.98 V,      50.9 / 15.9         11.85% / 3.64%      33.3 / 5.2          24.9 / 15.5
    -40 C
    ss, 1.98 V,      35.3 / 16.5         9.02% / 3.57%       35.4 / 0.2          22.3 / 17.3
    -40 C
@@ -1252,8 +1252,9 @@ by +2.3% at typical, +12.7% at slow_cold, -3.0% at fast_hot, and +2.2% and
 +12.9% at the two cold, high-supply crossings, because the stack's drain
 runs deeper into the triode region where the threshold is high. With both
 changes band 0's step to band 1 is 2.9% against a window of 12.2% at ff,
-1.98 V and -40 C (5.7% against 9.1% before), and the row is met with 7.46%
-in the worst sample there and 11.56% with slow transistors (CI run).
+1.98 V and -40 C without mismatch (development run of the edges testbench
+on 51f17a1), and the row is met with 7.46% in the worst sample there and
+11.56% with slow transistors (CI run).
 
 Every other row holds where it held, and each figure of the top end rose.
 In the CI run band_overlap_mismatch is 11.06, 10.14 and 11.78% at typical,
@@ -1261,7 +1262,20 @@ slow_cold and fast_hot, coverage_high 1.988, 1.402 and 2.610 GHz, its worst
 samples 1.985, 1.398 and 2.607 GHz, and coverage_low_mismatch at fast_hot
 2.082 GHz. top_frequency rose to 1.982, 1.399 and 2.599 GHz (core run).
 Wake-up takes 21.3 to 24.6 ns, and VBN minus the leg threshold minus the
-TAIL peak is 0.289 to 0.298 V over the three corners.
+TAIL peak is 0.289 to 0.298 V over the three corners (CI run).
+
+Two failures of the testbenches came with the change. The mirror testbench
+still divided the base current by six units, left from before section
+9.10, so base_leg_ratio read 1.33 on the eight-unit bank while the band
+units read 0.99 (development run of the mirror testbench on 17d8d6d). It
+now counts ten units and holds TAIL at the lower replica branch, and every
+unit reads 0.986 to 0.999 of n times IBIAS (development run on 51f17a1).
+The new row also lengthens CI to 2397 s, over the 30 minutes aimed at: its
+five samples at fast_hot, 1.98 V and -40 C take 719 to 755 s each, twice
+the other edges runs, and signoff starts them last, while the tuning
+testbench at fast_hot now reads fine steps in all eight bands and takes
+1501 s (CI run). No cure was tried, and ci_time is listed in
+signoff/pending.
 
 Four versions of the bias failed on the way, each on the kick, in the same
 measurement over 30 samples (development runs):

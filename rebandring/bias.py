@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from rebandring.measure import RecordError, kick_end, level_settle
 from rebandring.tables import (CELLS, CORNERS, ROOT, TABLES, Corner, TableError, control, header, number,
                                read_cells, read_columns, simulate, write_table)
 
@@ -94,22 +95,25 @@ def run(corner_name, seed, legs):
     vbn_final = float(vbn[final].mean())
     after = time_s > T_ENABLE
 
-    vdd = BIAS_CORNERS[corner_name].vdd
-    ended = np.where(after & (time_s > T_ENABLE + 0.5e-9) & (kick > vdd / 2))[0]
-    if not len(ended):
-        raise TableError(f"{path}: the kick never ends")
-    kick_end = float(time_s[ended[0]])
-    away = np.where(after & (time_s < T_FINAL[1]) & (np.abs(vbn - vbn_final) > SETTLE_V))[0]
+    vdd = np.full_like(time_s, BIAS_CORNERS[corner_name].vdd)
+    try:
+        kick_span = kick_end(time_s, kick, vdd, T_ENABLE)
+    except RecordError as error:
+        raise TableError(f"{path}: {error}") from None
+    settle = level_settle(time_s, vbn, T_ENABLE, vbn_final, SETTLE_V, T_FINAL[0])
+    if settle is None:
+        raise TableError(f"{path}: VBN leaves {SETTLE_V * 1e3:g} mV of its final value after "
+                         f"{T_FINAL[0] * 1e9:g} ns")
     return {
         "corner": corner_name, "seed": seed,
         "vbn_v": vbn_final,
         "vbc_v": float(data["v(vbc)"][final].mean()),
         "replica_v": float(data["v(xbias.replica)"][final].mean()),
         "g_leg_ms": float(data["tail_a"][final].mean()) / legs / TAIL_V * 1e3,
-        "kick_end_ns": (kick_end - T_ENABLE) * 1e9,
-        "residual_mv": (vbn_final - float(np.interp(kick_end, time_s, vbn))) * 1e3,
+        "kick_end_ns": kick_span * 1e9,
+        "residual_mv": (vbn_final - float(np.interp(T_ENABLE + kick_span, time_s, vbn))) * 1e3,
         "overshoot_mv": (float(vbn[after].max()) - vbn_final) * 1e3,
-        "settle_ns": (float(time_s[away[-1]]) - T_ENABLE) * 1e9 if len(away) else 0.0,
+        "settle_ns": settle * 1e9,
     }
 
 
