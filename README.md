@@ -79,7 +79,7 @@ Every figure in this README and in doc/ names one of the runs below. The CI run,
 | CI run of d420e85    | the same on commit d420e85, eight base units and one replica branch; its core run is the core run of d420e85              |
 | CI run of c8bee11    | the same on commit c8bee11, six base units; its core run is the core run of c8bee11                                       |
 | row run of 603519f   | `signoff sim signoff/rebandring.toml edges --corner slow_cold,fast_hot --at temp=-40 --at vdd=1.98 --samples 5` on commit 603519f, the design of d420e85 with the row band_overlap_mismatch_cold_high_supply |
-| bias spread runs     | `make bias` on commits 51f17a1 and 17d8d6d (on the latter with rebandring/bias.py and rebandring/tables.py of 51f17a1)      |
+| bias spread runs     | `make bias` on commit 4a34020 and on 17d8d6d with rebandring/bias.py and rebandring/tables.py of 4a34020 |
 | schematic edges run  | `signoff sim signoff/rebandring.toml edges --corner typical,slow_cold,fast_hot --samples 0 --schematic` on commit c8bee11, the drawn core's netlist with no wire load |
 | sign-off run         | `signoff run signoff/rebandring.toml` on commit e100c7e, schematic                                                        |
 | corner run           | `signoff sim signoff/rebandring.toml edges wakeup power powerdown mirror --corner typical,slow_cold,fast_hot --samples 0` on commit e100c7e |
