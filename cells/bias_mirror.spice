@@ -153,8 +153,8 @@ XKICKC     VBN              VSS              kick_drain       VDD  sky130_fd_pr_
 * The kick ends once its current falls under the share of the reference that
 * XSENSEC takes, about 4%, and XLATCH holds the end until EN falls. XTIMER, a
 * small copy of the detector load, charges XTIMERC so that a detector leg too
-* weak to reach the level (mismatch) still ends the kick, 40 to 130 ns after
-* the enable edge.
+* weak to reach the level (mismatch) still ends the kick, later than the level
+* would. No run of this detector has timed it.
 XSENSEP    sense            excess           VDD              VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.5   ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1
 XSENSES    sense            EN               sense_drain      VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 XSENSEC    sense_drain      vbc_detector     reference_level  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1

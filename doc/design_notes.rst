@@ -167,8 +167,9 @@ through the shared TAIL. In an odd ring with a shared tail every state with
 one output held low does this. Fix: all three outputs are pulled high by
 identical devices, TAIL floats up behind the NMOS and no path conducts. TAP's
 pull-up is released only once TAIL has fallen below about 1.2 V, so stages 1
-and 2 move first and the ring starts from one edge. start_up and wake_up
-cover it at every corner.
+and 2 move first and the ring starts from one edge. wake_up covers it at
+every corner. start_up counts the first full-swing cycle at OUT, which comes
+before the ring runs (section 5 of the README).
 
 2.3 Mirror leakage in power-down
 --------------------------------
@@ -458,7 +459,10 @@ The figures are given below.
    buffer bias time constant, ns    1.21          0.85           0.73             1.39
    ===============================  ============  =============  ===============  ===============
 
-Every block works at every crossing. The failures and what they became:
+At the four crossings of this run, slow_hot, fast_hot at 1.62 V, and
+slow_cold and fast_hot with the passives opposite the transistors, every
+block works. The cold, high-supply crossings were not run. The failures and
+what they became:
 
 - The bands reach only 1.78 GHz at slow_hot and 2.00 GHz at slow_cold with
   the passives low, so coverage_high misses there as at slow_cold. They are
@@ -467,7 +471,8 @@ Every block works at every crossing. The failures and what they became:
   their final values after the kick, where the other corners show no
   overshoot. The ring settles in 15.1 ns there, so this is listed as an
   exception and not mended.
-- The buffer's input load stays above 1.5 fF at every crossing (section 4.1).
+- The buffer's input load stays above 1.5 fF at these four crossings
+  (section 4.1).
 
 7. Sizing print
 ===============
@@ -1138,8 +1143,8 @@ two-branch replica of section 9.12 (drawn crossings run), with the
 testbenches and corners of section 6.3: slow_hot, fast_hot at 1.62 V, and
 slow_cold and fast_hot with the passives opposite the transistors. The
 cold, high-supply crossings are not in this run. The row
-band_overlap_mismatch_cold_high_supply holds them in CI. The table gives
-the figures.
+band_overlap_mismatch_cold_high_supply holds their band overlap in CI. The
+table gives the figures.
 
 .. table:: Crossing corners, extracted core (drawn crossings run; slow_hot bands from a development run).
 
@@ -1159,12 +1164,14 @@ the figures.
    buffer input load, fF            4.49          3.84           3.75             4.61
    ===============================  ============  =============  ===============  ===============
 
-At these four crossings every block works and the bands overlap by 8.4% or
-more. coverage_high misses at all four, as at slow_cold and typical, which
-is the out-of-reach case of section 9.8. VBN and VBC no longer rise above
-their final values after the kick. With eight base units and one replica
-branch, VBC overshot by 8.6 mV at fast_hot with the passives high (drawn
-crossings run of d420e85).
+At the four crossings of this run, slow_hot, fast_hot at 1.62 V, and
+slow_cold and fast_hot with the passives opposite the transistors, the bands
+overlap by 8.48% or more, and every testbench gives its figures but the
+edges testbench at slow_hot, below. coverage_high misses at all four, as at
+slow_cold and typical, which is the out-of-reach case of section 9.8. VBN
+and VBC no longer rise above their final values after the kick. With eight
+base units and one replica branch, VBC overshot by 8.6 mV at fast_hot with
+the passives high (drawn crossings run of d420e85).
 
 One testbench fails at slow_hot. After VCTRL falls from 1.6 to 0.2 V, band
 7 still drifts by 0.103% between the two halves of the edges testbench's
@@ -1296,3 +1303,25 @@ measurement over 30 samples (development runs):
 - The two-branch replica as built, with XRREF at 52 to 90 um, put the
   detector's level too close to the final VBN and overshot by 33 to 102 mV
   in samples at ff, 1.98 V and -40 C.
+
+9.13 Figures read beyond their records
+--------------------------------------
+
+Three statements of the documents claimed more than their runs measured.
+
+- start_up was given as the ring's start, in the results and in the design
+  review (DR-30). The row counts the end of the first cycle at OUT that
+  spans 10 to 90% of VDD, and OUT gives three or four such pulses before
+  the ring runs. Cause: the row's name was read, not its records. Fix: the
+  row's note in section 5 of the README gives the pulses and the time from
+  which OUT runs continuously, read from the tuning and wake-up records of
+  the CI run, and DR-30 takes the ring's run as its cover.
+- The wake-up rows were given as met with no condition, although their
+  testbench runs no mismatch sample and a detector leg that stays below its
+  level leaves the kick to its timer. The timer's time had been stated in
+  the bias mirror's comment with no run of the present detector behind it.
+  Fix: the note beside the rows says that the figures are nominal and that
+  such a sample is not shown, and the comment no longer gives a time.
+- Sections 6.3 and 9.11 said that every block works at every crossing. Each
+  crossings run covers four crossings and leaves out the cold, high-supply
+  ones. Fix: both sentences name the four.

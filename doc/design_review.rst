@@ -101,8 +101,8 @@ DR-26 to DR-34 by arithmetic on the revised plan and by trial rings.
    DR-29   A 1 mV VBN ripple budget breaks wake-up       major      No ripple budget, VBN capacitance and kick    corner run, mirror: 0.072 to 0.075 pF on VBN,
                                                                     residual printed                              residual 0.2 mV below the final VBN at slow_cold,
                                                                                                                   met
-   DR-30   Symmetric power-down state can start in-      major      Not as planned: every output pulled high,     sign-off run, first full swing 3.1 to 5.0 ns after
-           phase                                                    TAP released last by the TAIL level (B-1)     enable; wake_up met at every corner
+   DR-30   Symmetric power-down state can start in-      major      Not as planned: every output pulled high,     sign-off run, wake_up met at every corner; the
+           phase                                                    TAP released last by the TAIL level (B-1)     ring's start is read in section 4
    DR-31   IBIAS pin has no compliance at slow_cold      major      IBIAS enters an NMOS diode                    corner run, mirror: pin 0.86 V at slow_cold (at most
                                                                                                                   1.22 V), bench current within 0.2%, met
    DR-32   Where the gate turns on and what sets the     measured   Confirmed by the tables: the gate turns on    tables (interstage.csv, ring_law.csv)
@@ -175,8 +175,9 @@ core.
    DR-29   VBN capacitance at most 0.2 pF                major      Bank gates on one VBN track in the bank's     core run, 36.3 fF of wiring on VBN; CI run,
                                                                     own channel                                   wake_up 21.3 to 24.6 ns, met
    DR-30   Identical stages for a defined restart        major      Three stage cells placed by the same code,    core run of c8bee11, links 9.40 to 9.60 fF,
-                                                                    links of equal length                         drains 11.04 to 11.63 fF; CI run, start_up and
-                                                                                                                  wake_up met
+                                                                    links of equal length                         drains 11.04 to 11.63 fF; CI run, band 0 at 0.2 V:
+                                                                                                                  OUT pulses three or four times, the ring runs
+                                                                                                                  from 11.3 to 15.4 ns; wake_up met
    DR-26   Units alike so the band code scales           blocking   Units in one row in common-centroid order,    CI run, band_overlap 11.42% at slow_cold and
                                                                     dummies at both ends, guard ring; base of     7.46% in the worst mismatch sample at 1.98 V and
                                                                     ten units (design notes 9.12)                 -40 C, met

@@ -47,7 +47,7 @@ The blocks are sized as follows.
 |---------------|-----------------------------------------------------------------------------------|
 | ring_core     | inverters N 4.5 um (low threshold), P three fingers of 4.5 um, L 0.15 um; gate N 1.2 um, P 3.6 um; poly 0.98 kohm; holders equal to the gate |
 | band_bank     | unit of 2 legs of 0.6/0.3 um, each with two series switches; base 10 units, bands 1, 2 and 4 units |
-| bias_mirror   | replica of two leg branches in series at about 0.28 V, cascode at VBC, level-terminated kick |
+| bias_mirror   | replica of two leg branches in series at about 0.28 V, cascode at VBC, start-up kick ended on a level, a timer behind it |
 | output_buffer | 2 x 2 um MIM coupling, self-biased low-threshold first inverter, tapered stages   |
 
 ## 2. Commands
@@ -106,9 +106,9 @@ The table gives every row of the specification at the three corners from the CI 
 | band_overlap_mismatch    | at least 3%        | 11.06    | 10.14     | 11.78    | met                                             | 5.69 (slow_cold)  |
 | band_overlap_mismatch_cold_high_supply (3) | at least 3% |   | 11.56  | 7.46  | met                                |                   |
 | kvco                     | at most 1.2 GHz/V  | none     | none      | 0.888    | met at fast_hot, no figure (1)                  | 0.629 (fast_hot)  |
-| start_up                 | at most 50 ns      | 3.80     | 4.99      | 3.19     | met                                             | 4.95 (slow_cold)  |
-| wake_up                  | at most 200 ns     | 21.3     | 24.6      | 21.6     | met                                             | 21.0 (fast_hot)   |
-| wake_up_fast (stretch)   | at most 100 ns     | 21.3     | 24.6      | 21.6     | met                                             | 21.0 (fast_hot)   |
+| start_up                 | at most 50 ns      | 3.80     | 4.99      | 3.19     | met (4)                                         | 4.95 (slow_cold)  |
+| wake_up                  | at most 200 ns     | 21.3     | 24.6      | 21.6     | met, nominal (5)                                | 21.0 (fast_hot)   |
+| wake_up_fast (stretch)   | at most 100 ns     | 21.3     | 24.6      | 21.6     | met, nominal (5)                                | 21.0 (fast_hot)   |
 | typical_frequency        | 2.35 to 2.55 GHz   | 1.864    | (1.269)   | (2.464)  | missed, out of reach                            | 2.409             |
 | output_swing             | at least 90%       | 99.2     | 99.6      | 98.4     | met                                             | 98.1 (fast_hot)   |
 | output_duty              | 40 to 60%          | 52.5     | 49.5      | 53.2     | met                                             | 53.1 (fast_hot)   |
@@ -118,7 +118,7 @@ The table gives every row of the specification at the three corners from the CI 
 | model_agreement          | at most 3%         |          |           |          | milestone 0.3                                   |                   |
 | phase_noise (stretch)    | at most -88 dBc/Hz |          |           |          | milestone 0.3                                   |                   |
 
-(1) No band reaches the ISM band at typical or slow_cold, so no tuning gain is defined there. (2) The power testbench searches VCTRL for 2.45 GHz, which the extracted core does not reach at typical. (3) The row band_overlap_mismatch_cold_high_supply of signoff/rebandring.toml, the worst of five fixed-seed samples at 1.98 V and -40 C with the process and passives of slow_cold and fast_hot.
+(1) No band reaches the ISM band at typical or slow_cold, so no tuning gain is defined there. (2) The power testbench searches VCTRL for 2.45 GHz, which the extracted core does not reach at typical. (3) The row band_overlap_mismatch_cold_high_supply of signoff/rebandring.toml, the worst of five fixed-seed samples at 1.98 V and -40 C with the process and passives of slow_cold and fast_hot. (4) start_up runs from the enable edge to the end of the first cycle at OUT that spans 10 to 90% of VDD, in band 0 at VCTRL 0.2 V. That cycle is not the ring's: OUT gives four, three and four full-swing pulses, 1.7 to 4.3 ns apart, at typical, slow_cold and fast_hot, and runs continuously from 12.9, 15.4 and 11.3 ns after the enable edge (tuning records of the CI run). In the wake-up records of the CI run (band 7, VCTRL 0.9 V) TAP first rises through VDD/2 at 12.8, 14.5 and 11.3 ns. (5) The wake-up figures are nominal: the wakeup testbench runs no mismatch sample. The kick ends when its detector leg reaches the reference's level; in a sample whose detector leg stays below that level it ends on its timer, and wake-up then waits for the timer, which no run of this design has timed, so wake_up_fast is not shown for such a sample. In the 150 samples of the bias spread runs on the design as built, the bias mirror alone, the kick ended 11.6 to 21.4 ns after the enable edge, with VBN from 22 mV below to 1 mV above its final value; at slow_cold the worst sample ended it with VBN already at its final value.
 
 The drawn core is clean in DRC (Magic's full rules and the kit's KLayout deck) and in LVS, and measures 13,781 um2 against the 5,000 um2 budget, with 657 fF of extracted wiring (core run). Its extraction puts 9.4 to 11.6 fF of wire on each ring node, against the 2 fF that the schematic estimated, and the bands move down by about a quarter (core run of c8bee11). Design notes, section 9, give the three drawings, the resizing tried on the extraction, and the shift of every band at every corner. "Out of reach" marks the rows that three recorded attempts on the extracted core did not restore (design notes 9.8). They stay in signoff/pending with their best figures, as do the other rows missed. The base of ten units and the replica of two leg branches in series hold band_overlap at 1.98 V and -40 C under mismatch and cut the spread of the leg conductance from 8.7 to 11.9% sigma to 2.8 to 3.6% over 30 samples (design notes 9.12, bias spread runs). The planted faults are caught: the layout fault by LVS, and the driver's supply switch tied on by power_down, both in the CI run.
 
