@@ -188,3 +188,41 @@ core.
    L-3     A dummy unit drawn to VBN would match         major      Planted fault dummy_unit_gate_on_vbn          core run, faults, caught by lvs
            nothing in simulation, only in LVS
    ======  ============================================  =========  ============================================  ====================================================
+
+5. Findings after milestone 0.2
+===============================
+
+The architecture was reviewed again on the drawn core. Its findings are
+fixed in milestone 0.2 part 3, which brings the drawn core into the ISM band,
+and in milestone 0.3 for the phase-noise estimate. None of their fixes is
+built yet, and each stays open in signoff/pending. The last column gives the
+test that the review names and where the design as built stands on it.
+
+.. table:: Findings DR-35 to DR-44.
+
+   ======  ============================================  =========  ============================================  ====================================================
+   ID      Failing case                                  Severity   Fix as built                                  Covered by, result
+   ======  ============================================  =========  ============================================  ====================================================
+   DR-35   Wire takes a quarter of the top               blocking   Not built, milestone 0.2 part 3: at most 3    core run of c8bee11, 9.4 to 11.6 fF per ring node;
+                                                                    fF of wire per ring node, short links         core run, top_frequency 1.982 to 2.599 GHz, pending
+   DR-36   Channel charge holders take a fifth of the    blocking   Not built, milestone 0.2 part 3: holders      core run, top_frequency pending; CI run,
+           top                                                      sized by channel area, least overlap          coverage_low 2.032 GHz and band_overlap 13.22% at
+                                                                                                                  fast_hot, met
+   DR-37   Buffer copies on stages 1 and 2 cost 7% of    major      Not built, milestone 0.2 part 3: copies and   core run, top_frequency pending; CI run, output_duty
+           the top                                                  ring_dummy removed                            49.5 to 53.2%, met
+   DR-38   The band plan spends its range on overlap     blocking   Not built, milestone 0.2 part 3: base set by  CI run, band_overlap 11.42 to 13.22%; frequency_plan
+                                                                    the reach and the band 0 to 1 overlap         pending
+   DR-39   Contact and gate poly resistance unseen       major      Not built, milestone 0.2 part 3: heads'       tuning and edges rows of the CI run, without it;
+                                                                    contact resistance in each resistor's r       pending
+   DR-40   The gate drive stops short of the rails       moderate   Not built, milestone 0.2 part 3: VCN and VCP  tables, VCN 0.16 V below VDD at slow_cold;
+                                                                    within 0.05 V of the rails                    gate_drive_range pending
+   DR-41   Band overlap read between frequency           major      Not built, milestone 0.2 part 3: overlap of   tests/cases out-of-order table still read in
+           neighbours, not adjacent codes                           adjacent codes, an out-of-order code fails    frequency order; pending
+   DR-42   OUT pulses before the ring runs               minor      Not built, milestone 0.2 part 3: OUT held     CI run, pulses counted in the start_up note of
+                                                                    low until TAP runs, or the count stated       section 5 of the README; pending
+   DR-43   VCN and VCP are noisy high-impedance nodes    major      Not built: decoupling in milestone 0.2 part   CI run, VCN and VCP ripple 38.2 and 51.4 mV at
+                                                                    3, the noise estimate in milestone 0.3        typical; phase_noise milestone 0.3
+   DR-44   Slow_cold coverage needs about 10% more       blocking   Open, milestone 0.2 part 3: typical and       CI run, band 7 at 1.6 V at slow_cold over band 0 at
+           reach                                                    fast_hot first, then the slow_cold ratio      0.2 V at fast_hot 0.69 against 1.085; coverage_high
+                                                                                                                  pending
+   ======  ============================================  =========  ============================================  ====================================================
